@@ -3,7 +3,7 @@
 .subckt hodra_bias ibias vbt vbp vbpc vbnc vbd vbcm vdd vss
 
 * reference diode
-* Three equal devices share the 1 uA, so one more copy gives the DAC exactly a third. L = 8 um
+* Three equal devices share the 1 uA, so each copy of one carries exactly a third. L = 8 um
 * keeps the mirrors accurate at low drain voltage.
 xref1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xref2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -31,8 +31,11 @@ xdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=3 ad=0.15 as=0.15 pd=
 xsnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.7 ps=1.7
 
-* dac bias, 31 units at a third of ibias
-xmd vbd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* dac bias, 31 units at two thirds of ibias
+* The diode's copies share one draw, which only scales every step alike, and the trim measures
+* the steps it uses.
+xmd1 vbd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmd2 vbd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xdd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=31 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * sink replica at 1/4

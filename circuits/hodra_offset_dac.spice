@@ -16,13 +16,40 @@ xinvn4 offsetb4 offset4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 xinvp4 offsetb4 offset4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 
 * binary unit sources
-* A unit is 1/31 of a third of ibias, about 10.8 nA, so one code step moves the input offset
-* by about 0.2 mV. Units of one bit share a mismatch draw, which the trim absorbs.
-xunit0 cell0 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xunit1 cell1 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xunit2 cell2 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xunit3 cell3 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=8 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xunit4 cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=16 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* A unit is 1/31 of two thirds of ibias, about 21.5 nA, so one code step moves the window output
+* by about 4 mV at N = 127 and the codes span about +-66 mV, 5.5 sigma of the untrimmed spread.
+* Every unit is its own instance, because copies made with m share one mismatch draw.
+xunit0 cell0 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit1a cell1 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit1b cell1 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit2a cell2 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit2b cell2 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit2c cell2 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit2d cell2 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit3a cell3 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit3b cell3 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit3c cell3 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit3d cell3 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit3e cell3 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit3f cell3 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit3g cell3 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit3h cell3 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4a cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4b cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4c cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4d cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4e cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4f cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4g cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4h cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4i cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4j cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4k cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4l cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4m cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4n cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4o cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xunit4p cell4 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * steering pairs
 * A set bit sends its current to foldp, a clear bit to foldn, so the sum never changes. The

@@ -290,6 +290,19 @@ def interpolate(codes, values, target, top):
     return exact, code
 
 
+def window_step(search_step, gain):
+    """DAC step at the N = 127 window output from its step in the short search windows.
+
+    An input-referred offset reaches the output as Vos (1 + t g) after t of integration, so the step
+    scales by the ratio of that factor at the window's 126.5 chips and at the search's chips.
+    """
+    if gain <= 0:
+        raise waves.InputError("the window gain for the DAC step is not positive")
+    window = 1 + (127 - 0.5) * CHIP * gain
+    search = 1 + SEARCH_CHIPS * CHIP * gain
+    return search_step * window / search
+
+
 def gain_of(record, zero, dc):
     for j in (zero, dc):
         record.check_weights(j)
@@ -348,6 +361,16 @@ def trim(simulate, sample):
             raise waves.InputError("the measured window gain is not positive")
         _, gain_code = interpolate(GAIN_CODES, [1 / g for g in gains], 1 / (NOMINAL_GAIN * GAIN_AIM), GAIN_MAX)
         waves.report("gain_code", gain_code)
+        (low, high), (ga, gb) = GAIN_CODES, gains
+        window_gain = 1 / (1 / ga + (gain_code - low) * (1 / gb - 1 / ga) / (high - low))
+    else:
+        window_gain = NOMINAL_GAIN
+
+    # Report the DAC's step and range at the window output
+    a, b = OFFSET_CODES
+    step = abs(window_step((search[1] - search[0]) / (b - a), window_gain))
+    waves.report("offset_step_mv", 1e3 * step)
+    waves.report("offset_range_mv", 1e3 * step * OFFSET_MAX / 2)
 
     # Hold the codes and visit the measuring points
     for temp, supplies in POINTS:

@@ -263,3 +263,33 @@ def test_unconnected_sequencer_counts_as_failure():
     log = "Instance: a.xdut.asequencer   Message: Warning: mismatched XSPICE/co-simulator input counts: 12/0.\n"
     assert trim.Ngspice.FAILURE.search(log)
     assert not trim.Ngspice.FAILURE.search("Reducing trtol to 1 for xspice 'A' devices\n")
+
+
+def test_window_step_scales_the_search_step():
+    print("search step of 1 mV at a gain of 1/200 us")
+    # 1 + 126.5 chips * g over 1 + 16 chips * g, with g * chip = 0.078125
+    expected = (1 + 126.5 * 0.078125) / (1 + 16 * 0.078125)
+    assert trim.window_step(1e-3, 5000.0) == pytest.approx(1e-3 * expected, rel=1e-9)
+    assert expected == pytest.approx(4.8368, rel=1e-4)
+    assert trim.window_step(-2e-3, 5000.0) == pytest.approx(-2e-3 * expected, rel=1e-9)
+
+
+def test_window_step_grows_with_gain():
+    print("DAC step at two gains, in both orders")
+    low, high = trim.window_step(1e-3, 4000.0), trim.window_step(1e-3, 6000.0)
+    assert high > low
+    assert trim.window_step(1e-3, 6000.0) > trim.window_step(1e-3, 4000.0)
+
+
+def test_window_step_without_gain_fails():
+    print("DAC step with no gain")
+    with pytest.raises(waves.InputError):
+        trim.window_step(1e-3, 0.0)
+
+
+def test_dac_step_and_range_are_reported(capsys):
+    print("fake channel: DAC step and range at the window output")
+    _, _, output = run_trim(FakeChannel(), capsys=capsys)
+    values = figures(output)
+    assert values["offset_step_mv"] > 0
+    assert values["offset_range_mv"] == pytest.approx(15.5 * values["offset_step_mv"], rel=1e-4)
