@@ -1,19 +1,46 @@
 # Hodra channel build
 SHELL := /bin/bash
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff demo window-time startup-cases clean
+.PHONY: all test unit venv signoff demo window-time startup-cases layout layout-png crossed-corners clean
 
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
+
+# drawn cells, one Magic script a cell, each writing build/layout/CELL.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || \
+	  { tail -n 20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; tail -n 20 build/layout/$*.log; exit 1; }
+
+# a picture of each drawn cell, doc/layout_CELL.png, from KLayout's Python module
+layout-png: layout
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} scripts/layout_png.py
 
 # unit tests of scripts and logic
 test: all unit rtl-test
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest tests -q
+
+# Python packages in a venv of the project's own, rebuilt when requirements.txt changes
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # whole sign-off, one configuration at a time
 signoff: all
@@ -22,9 +49,10 @@ signoff: all
 	  signoff run $$config || exit 1; \
 	done
 
-# two-tone windows at tt
-demo: all
-	signoff sim signoff/hodra.toml tones --corner tt
+# two-tone windows at tt, with their table and plot
+# The venv comes first in PATH because the benches' post scripts run as python3.
+demo: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) scripts/demo.py
 
 # CPU time of one 127-chip window at tt
 window-time: all
@@ -42,6 +70,10 @@ startup-cases: all
 	  patch -s -d $$copy -p1 < tests/cases/$$name.patch && \
 	  (cd $$copy && signoff sim signoff/hodra.toml startup --corner tt) || exit 1; \
 	done
+
+# each block's shortest bench at the crossed corners, outside CI, with its table in build/crossed/table.md
+crossed-corners: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) scripts/crossed.py
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+# Two-tone windows at tt
+
+import argparse
+import os
+import re
+import shlex
+import shutil
+import signal
+import subprocess
+import sys
+import time
+import tomllib
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
+SCRIPT = "demo"
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TONES = os.path.join(ROOT, "scripts", "tones.py")
+CONFIG = "signoff/hodra.toml"
+BENCH = "tones"
+CORNER = "tt"
+TT_SUPPLY = 1.8
+
+# A progress line a minute, and a stop after 45 minutes without an end.
+POLL_SECONDS = 10.0
+POLLS_PER_LINE = 6
+POLL_LIMIT = 270
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def bench_roles(config, bench=BENCH):
+    """Window roles from the tones bench's post command, so the demo and the bench agree."""
+    try:
+        with open(config, "rb") as handle:
+            settings = tomllib.load(handle)
+    except FileNotFoundError:
+        raise waves.InputError(f"{config}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise waves.InputError(f"{config}: {error}") from None
+    entries = [entry for entry in settings.get("bench", []) if entry.get("name") == bench]
+    if len(entries) != 1:
+        raise waves.InputError(f"{config}: {len(entries)} benches named {bench}, one expected")
+    words = shlex.split(entries[0].get("post", ""))
+    scripts = [index for index, word in enumerate(words) if word.endswith("scripts/tones.py")]
+    if not scripts:
+        raise waves.InputError(f"{config}: the {bench} bench does not run scripts/tones.py")
+    return words[scripts[0] + 1:]
+
+
+def simulate(command, log_path, poll_seconds=POLL_SECONDS, polls_per_line=POLLS_PER_LINE, poll_limit=POLL_LIMIT):
+    """Run command with its output in log_path, print progress, and return its exit status."""
+    started = time.monotonic()
+    with open(log_path, "w") as log:
+        try:
+            process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL, start_new_session=True)
+        except OSError as error:
+            raise waves.InputError(f"cannot run {command[0]}: {error.strerror}") from None
+
+        # Stop the simulation's session on every exit, because Ctrl-C at the terminal does not reach it
+        try:
+            for poll in range(1, poll_limit + 1):
+                try:
+                    return process.wait(timeout=poll_seconds)
+                except subprocess.TimeoutExpired:
+                    if poll % polls_per_line == 0:
+                        minutes = (time.monotonic() - started) / 60
+                        waves.progress(SCRIPT, f"simulation running, {minutes:.1f} min, poll {poll} of {poll_limit}")
+        finally:
+            if process.poll() is None:
+                stop(process)
+    raise waves.InputError(f"{' '.join(command)} did not end within {poll_limit} polls")
+
+
+def stop(process):
+    os.killpg(process.pid, signal.SIGTERM)
+    try:
+        process.wait(timeout=30)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.wait()
+
+
+def measure(record, roles, vdd):
+    """Run the bench's own script on the record and return its figures."""
+    result = subprocess.run([sys.executable, TONES, "--waves", record, "--vdd", str(vdd), *roles],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        message = result.stderr.strip().splitlines()
+        raise waves.InputError(message[-1] if message else f"tones.py exited with status {result.returncode}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        if line.startswith("tones: "):
+            print(line, flush=True)
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise waves.InputError(f"tones.py printed a line that is not a figure: {line!r}")
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise waves.InputError(f"tones.py printed {line!r}, which holds no number") from None
+    return figures
+
+
+def window_table(figures, roles):
+    """Rows of window, measured, ideal and error in volts, the error taken after the zero window."""
+    tone_windows = tones_option(roles)
+    needed = ["zero_window_v", "error_pct"]
+    needed += [f"window{k}{suffix}" for k in tone_windows for suffix in ("_v", "_ideal_v")]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise waves.InputError(f"tones.py gave no {', '.join(missing)}")
+    zero = figures["zero_window_v"]
+    rows = []
+    for k in tone_windows:
+        measured = figures[f"window{k}_v"]
+        ideal = figures[f"window{k}_ideal_v"]
+        rows.append((k, measured, ideal, measured - zero - ideal))
+    return rows
+
+
+def tones_option(roles):
+    if "--tones" not in roles or roles.index("--tones") + 1 >= len(roles):
+        raise waves.InputError("the tones bench names no tone windows")
+    text = roles[roles.index("--tones") + 1]
+    try:
+        return [int(item) for item in text.split(",")]
+    except ValueError:
+        raise waves.InputError(f"tone windows '{text}' are not a list of numbers") from None
+
+
+def print_table(rows, zero, error_pct):
+    print(f"zero window = {zero * 1e3:.3f} mV, subtracted before the error")
+    print("| Window | Measured (mV) | Ideal (mV) | Error (mV) |")
+    print("|---|---|---|---|")
+    for k, measured, ideal, error in rows:
+        print(f"| {k} | {measured * 1e3:.3f} | {ideal * 1e3:.3f} | {error * 1e3:+.3f} |")
+    print(f"two-tone error = {error_pct:.4g} % of the ideal rms")
+
+
+def plot(rows, zero, error_pct, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    windows = np.array([row[0] for row in rows])
+    measured = np.array([row[1] - zero for row in rows]) * 1e3
+    ideal = np.array([row[2] for row in rows]) * 1e3
+    error = np.array([row[3] for row in rows]) * 1e3
+
+    # Windows and ideals side by side, errors below
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(7, 6), sharex=True,
+                                            gridspec_kw={"height_ratios": [3, 1]})
+    width = 0.38
+    top.bar(windows - width / 2, ideal, width, label="ideal", color="tab:gray")
+    top.bar(windows + width / 2, measured, width, label="measured less zero window", color="tab:blue")
+    top.axhline(0, color="black", linewidth=0.8)
+    top.set_ylabel("window output (mV)")
+    top.set_title(f"Two-tone windows at {CORNER}, error {error_pct:.3g} % of the ideal rms")
+    top.legend()
+    bottom.bar(windows, error, 0.5, color="tab:red")
+    bottom.axhline(0, color="black", linewidth=0.8)
+    bottom.set_ylabel("error (mV)")
+    bottom.set_xlabel("window")
+    bottom.set_xticks(windows)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="demo.py", description="Two-tone windows of the channel at tt.")
+    parser.add_argument("--config", default=CONFIG, help="sign-off configuration with the tones bench")
+    parser.add_argument("--out", default="build/demo", help="folder for the run, the log and the plot")
+    parser.add_argument("--record", help="judge this wrdata record and run no simulation")
+    parser.add_argument("--vdd", type=float, default=TT_SUPPLY, help="supply of the record, for logic levels")
+    args = parser.parse_args(argv)
+    out = os.path.abspath(args.out)
+    record = os.path.abspath(args.record) if args.record else None
+    os.chdir(ROOT)
+
+    try:
+        roles = bench_roles(args.config)
+        os.makedirs(out, exist_ok=True)
+        image = os.path.join(out, "windows.png")
+        if os.path.exists(image):
+            os.remove(image)
+
+        # Simulate the tones bench
+        if record is None:
+            run_folder = os.path.join(out, "signoff")
+            shutil.rmtree(run_folder, ignore_errors=True)
+            log_path = os.path.join(out, "signoff.log")
+            command = ["signoff", "sim", args.config, BENCH, "--corner", CORNER, "--out", run_folder]
+            waves.progress(SCRIPT, f"simulation started: {' '.join(command)} (a few minutes)")
+            status = simulate(command, log_path)
+            waves.progress(SCRIPT, f"simulation ended with exit status {status}, output of signoff sim follows")
+            with open(log_path) as handle:
+                sys.stdout.write(handle.read())
+            if status != 0:
+                waves.progress(SCRIPT, "signoff sim exits with 1 while the model_agreement row has no value, "
+                                       "so the demo judges the window record itself below.")
+            record = os.path.join(run_folder, "spec", BENCH, CORNER, "waves.txt")
+
+        # Judge the window record
+        waves.progress(SCRIPT, f"measuring {record}")
+        figures = measure(record, roles, args.vdd)
+        rows = window_table(figures, roles)
+        print_table(rows, figures["zero_window_v"], figures["error_pct"])
+
+        # Plot the windows against their ideal
+        plot(rows, figures["zero_window_v"], figures["error_pct"], image)
+        waves.progress(SCRIPT, f"plot written to {image}")
+    except waves.InputError as error:
+        waves.fail(SCRIPT, str(error))
+    waves.progress(SCRIPT, "done")
+
+
+if __name__ == "__main__":
+    main()

@@ -60,8 +60,8 @@ states: integrating at gain codes 0 and 15, and in reset at code 15, with the CM
 
 ## Tools
 
-The project needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Python 3 with NumPy
-and pytest, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
+The project needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Python 3 with its
+venv module, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
 every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -75,7 +75,32 @@ and the tests of the measurement scripts and the sequencer with
 
     make test
 
-`.ci/run` installs what it uses, builds everything from source, runs the tests, prints `signoff/pending`
+Both commands first build a virtual environment in `build/venv` and install NumPy, pytest and Matplotlib
+into it from `requirements.txt`, so they need nothing but `python3 -m venv` and access to PyPI. The
+environment is built again when `requirements.txt` changes. The benches' scripts run as `python3`, so
+the demo puts `build/venv/bin` first in `PATH`.
+
+The demo runs `signoff sim signoff/hodra.toml tones --corner tt` into `build/demo/signoff` and prints a
+progress line every minute while the transient runs. It stops with an error if the simulation has not
+ended after 45 minutes. When the simulation ends, the demo prints the output of `signoff sim`. It then
+runs the bench's own script on the window record and prints a table of the tone windows and the two-tone
+error. The plot of the windows against their ideal goes to `build/demo/windows.png`.
+
+| Column | Meaning |
+|---|---|
+| Measured | window output at the falling edge of sample |
+| Ideal | measured gain times the chip-weighted integral of the input over the window |
+| Error | measured, less the zero-input running window, less the ideal |
+
+The exit status of `signoff sim` does not stop the demo. The tones bench also holds the model agreement
+row, which has no value until the real-number model is built, and `signoff sim` exits with 1 for as long
+as that row is empty. The demo fails instead when the window record is missing, garbled or short of
+windows, or when the bench's script rejects it. You can rebuild the table and plot from an earlier record
+without a simulation:
+
+    build/venv/bin/python3 scripts/demo.py --record build/demo/signoff/spec/tones/tt/waves.txt
+
+`.ci/run` installs what it uses, builds everything from source, runs `make test`, prints `signoff/pending`
 and runs `signoff run` on each configuration in `signoff/`. It passes on SIGNOFF PASS or OPEN only.
 
 ## Ports
