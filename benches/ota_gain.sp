@@ -1,0 +1,57 @@
+Hodra OTA differential DC gain
+.include circuits/hodra_bias.spice
+
+* supply and bias
+vsupply vdd 0 {vdd}
+iref vdd ibias 1u
+xbias ibias vbt vbp vbpc vbnc vbd vbcm vdd 0 hodra_bias
+
+* OTA with the load of the integrator's outputs
+xdut vgp vgn outp outn ctl foldp foldn vbt vbp vbpc vbnc vdd 0 hodra_ota
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* probes: differential DC feedback through 1 TH, open above a microhertz
+* Each output returns to the opposite input, so the operating point is the OTA's own, with
+* the inputs at the output common mode and only the systematic offset between the outputs.
+lfeedp outp vgn 1e12
+lfeedn outn vgp 1e12
+vsig sig 0 dc 0 ac 1
+esigp sigp 0 sig 0 0.5
+esign sign 0 sig 0 -0.5
+ccoupp sigp vgp 1
+ccoupn sign vgn 1
+
+* probe: common-mode loop on ctl in place of the switched-capacitor CMFB
+* It moves ctl from vbcm by the output common mode's error against 0.8 V.
+bcmfb ctl 0 v = v(vbcm) + (v(outp) + v(outn))/2 - 0.8
+
+.control
+set num_threads=1
+set checks_ok = 1
+
+* check the operating point
+op
+let out_cm = (v(outp) + v(outn))/2
+let out_dm = v(outp) - v(outn)
+echo "operating point: outp $&v(outp) outn $&v(outn) ctl $&v(ctl) vbcm $&v(vbcm) tail $&v(xdut.tail)"
+if abs(out_cm - 0.8) > 0.02
+  echo "error: output common mode $&out_cm is more than 20 mV from 0.8 V"
+  set checks_ok = 0
+end
+if abs(out_dm) > 0.005
+  echo "error: outputs differ by $&out_dm V"
+  set checks_ok = 0
+end
+
+* gain at 1 Hz, far below the OTA's first pole and far above the probes' corner
+ac lin 1 1 1
+let gain = abs(v(outp) - v(outn))/abs(v(vgp) - v(vgn))
+if $checks_ok = 1
+  let dc_gain_db = 20*log10(gain)
+  echo "dc_gain_db = $&dc_gain_db"
+else
+  echo "error: operating point check failed, no figure"
+end
+.endc
+.end
