@@ -3,9 +3,9 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -206,7 +206,7 @@ class Ngspice:
         self.root = root
         self.channel = channel_copy(folder, root)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset xtrtol=7\n"
                          f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
 
     def __call__(self, plan):
@@ -214,15 +214,18 @@ class Ngspice:
         with open(deck, "w") as handle:
             handle.write(deck_text(plan, self.header, self.netlist, self.root, self.channel))
         waves.progress(SCRIPT, f"running ngspice on {deck}")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", f"{plan.name}.sp"], cwd=self.folder,
-                                capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        plan.cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        log = result.stdout + result.stderr
-        with open(os.path.join(self.folder, f"{plan.name}.log"), "w") as handle:
-            handle.write(log)
-        if result.returncode != 0 or self.FAILURE.search(log):
+        log_path = os.path.join(self.folder, f"{plan.name}.log")
+
+        # Take the CPU time of this child alone, because plans run side by side
+        with open(log_path, "w") as log_file:
+            process = subprocess.Popen(["ngspice", "-b", f"{plan.name}.sp"], cwd=self.folder,
+                                       stdout=log_file, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        plan.cpu_s = usage.ru_utime + usage.ru_stime
+        with open(log_path) as handle:
+            log = handle.read()
+        if process.returncode != 0 or self.FAILURE.search(log):
             raise waves.InputError(f"ngspice failed on {plan.name} (see {plan.name}.log)")
         path = os.path.join(self.folder, f"{plan.name}.txt")
         table = waves.read_table(path)
@@ -314,12 +317,18 @@ def gain_of(record, zero, dc):
 def trim(simulate, sample):
     cpu = 0.0
 
-    def run(plan):
+    def run(*plans):
         nonlocal cpu
-        record = Record(plan, simulate(plan))
-        cpu += plan.cpu_s
-        waves.report(f"{plan.name}_cpu_s", plan.cpu_s)
-        return record
+
+        # Simulate independent plans at once, one ngspice process each
+        with ThreadPoolExecutor(max_workers=len(plans)) as pool:
+            tables = list(pool.map(simulate, plans))
+        records = []
+        for plan, table in zip(plans, tables):
+            records.append(Record(plan, table))
+            cpu += plan.cpu_s
+            waves.report(f"{plan.name}_cpu_s", plan.cpu_s)
+        return records[0] if len(records) == 1 else records
 
     # Untrimmed window, then the offset search on frozen windows
     waves.progress(SCRIPT, "offset search at 27 C, 1.8 V")
@@ -372,21 +381,25 @@ def trim(simulate, sample):
     waves.report("offset_step_mv", 1e3 * step)
     waves.report("offset_range_mv", 1e3 * step * OFFSET_MAX / 2)
 
-    # Hold the codes and visit the measuring points
+    # Hold the codes and visit the measuring points, one transient a temperature
+    plans, roles = [], []
     for temp, supplies in POINTS:
-        windows, roles = [], []
+        windows, starts = [], []
         for index, supply in enumerate(supplies):
             if index:
                 windows.append(Window(63, True, supply, offset_code, gain_code, "settle"))
-            roles.append(len(windows))
+            starts.append(len(windows))
             windows.append(Window(127, False, supply, offset_code, gain_code, "offset"))
             if not sample:
                 windows.append(Window(63, True, supply, offset_code, gain_code, "zero"))
                 windows.append(Window(63, True, supply, offset_code, gain_code, "dc", DC_INPUT))
         name = "measure_" + ("minus" if temp < 0 else "") + f"{abs(temp):g}c"
-        waves.progress(SCRIPT, f"measuring at {temp:g} C")
-        record = run(Plan(name, temp, windows))
-        for supply, j in zip(supplies, roles):
+        plans.append(Plan(name, temp, windows))
+        roles.append(starts)
+    waves.progress(SCRIPT, "measuring at " + ", ".join(f"{temp:g} C" for temp, _ in POINTS))
+    records = run(*plans)
+    for (temp, supplies), record, starts in zip(POINTS, records, roles):
+        for supply, j in zip(supplies, starts):
             waves.progress(SCRIPT, f"point {supply:g} V, {temp:g} C")
             record.check_weights(j)
             waves.report("offset_mv", 1e3 * abs(record.value(j)))

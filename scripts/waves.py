@@ -65,6 +65,11 @@ def read_table(path):
     if bad.size:
         raise InputError(f"{path}: line {bad[0] + 2} holds a value that is not finite")
 
+    # Keep the last of repeated time points
+    # ngspice can write one instant twice at a breakpoint, and the later row is the one it kept.
+    if header[0] == "time":
+        data = data[np.concatenate([data[1:, 0] != data[:-1, 0], [True]])]
+
     # Pair repeated names into complex columns
     table = {}
     column = 0

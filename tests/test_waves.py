@@ -195,6 +195,22 @@ def test_reader_rejects_garbled(tmp_path, text, message):
         waves.read_table(path)
 
 
+def test_reader_keeps_the_last_of_a_repeated_time(tmp_path):
+    print("a breakpoint written twice")
+    path = write_text(tmp_path / "a.txt", " time vout\n 0 1\n 1e-6 2\n 1e-6 3\n 2e-6 4\n")
+    table = waves.read_table(path)
+    assert list(table["time"]) == [0, 1e-6, 2e-6]
+    assert list(table["vout"]) == [1, 3, 4]
+
+
+def test_time_running_backwards_fails(tmp_path):
+    print("time that runs backwards")
+    path = write_text(tmp_path / "a.txt", " time vout vin straight cross sample\n"
+                      " 0 0 0 0 0 0\n 2e-6 0 0 0 0 0\n 1e-6 0 0 0 0 0\n")
+    with pytest.raises(waves.InputError, match="strictly increasing"):
+        waves.Windows(waves.read_table(path), path, 1.8)
+
+
 def test_reader_rejects_missing_file(tmp_path):
     with pytest.raises(waves.InputError, match="no such file"):
         waves.read_table(str(tmp_path / "absent.txt"))
