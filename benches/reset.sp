@@ -16,7 +16,7 @@ vover_n inn_source sensor_cm pwl(0 0 2008.8125u 0 2008.8175u -75m)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.reset) v(vdd) v(xdut.xint.xota.tail) @m.xdut.xint.xota.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+save v(outp) v(outn) v(xdut.reset) v(vdd) v(xdut.xint.xota.tail) @m.xdut.xint.xbias.xdt.msky130_fd_pr__pfet_01v8[vdsat]
 run
 rusage cputime
 let half = v(vdd)[0]/2
@@ -31,7 +31,10 @@ meas tran level_after_zero find vout at=$&before_1
 meas tran level_after_overload find vout at=$&before_2
 meas tran peak_overload max vout from=2010u to=3990u
 meas tran tail_sd find v(xdut.xint.xota.tail) at=$&before_2
-meas tran tail_vdsat find @m.xdut.xint.xota.xtail.msky130_fd_pr__pfet_01v8[vdsat] at=$&before_2
+* take Vdsat from the tail's bias diode
+* The drawn OTA is simulated from its extraction, whose devices are renumbered. The diode is one
+* unit of the tail at the same gate voltage and current density.
+meas tran tail_vdsat find @m.xdut.xint.xbias.xdt.msky130_fd_pr__pfet_01v8[vdsat] at=$&before_2
 let settle_mv = abs(level_after_overload - level_after_zero)*1000
 let tail_headroom_mv = (v(vdd)[0] - tail_sd - abs(tail_vdsat))*1000
 echo "overdriven window peak $&peak_overload V"
