@@ -17,7 +17,7 @@ vsensor_n inn_source sensor_cm -10m
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp_source) v(inn_source) v(xdut.straight) v(xdut.cross) v(sample)
+save v(outp) v(outn) v(inp_source) v(inn_source) v(xdut.straight) v(xdut.cross) v(sample) v(xdut.reset)
 run
 rusage cputime
 let vout = v(outp) - v(outn)
@@ -26,8 +26,9 @@ let vin = v(inp_source) - v(inn_source)
 let straight = v(xdut.straight)
 let cross = v(xdut.cross)
 let sample = v(sample)
+let reset = v(xdut.reset)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt vout vcm_out vin straight cross sample
+wrdata waves.txt vout vcm_out vin straight cross sample reset
 .endc
 .end

@@ -35,21 +35,21 @@ xrn6 rn6 rn7 vss sky130_fd_pr__res_high_po w=0.35 l=501.6
 xrn7 rn7 vgn vss sky130_fd_pr__res_high_po w=0.35 l=501.6
 
 * feedback capacitors
-* 39.4 pF fixed plus 1.76 pF binary steps reaches 0.787 to 1.316 of 50 pF, the span that
-* the resistor and capacitor corners need. Code 6 is 50 pF.
-xcfp vgp outn sky130_fd_pr__cap_mim_m3_1 w=140.2 l=140.2
-xcfn vgn outp sky130_fd_pr__cap_mim_m3_1 w=140.2 l=140.2
+* 39.9 pF fixed plus 1.53 pF binary steps. The slow corner needs code 0 and tt code 6 to land on
+* the trim's aim at 27 C, and the fast corner lands at 14.85, so each corner is centred on a code.
+xcfp vgp outn sky130_fd_pr__cap_mim_m3_1 w=141.12 l=141.12
+xcfn vgn outp sky130_fd_pr__cap_mim_m3_1 w=141.12 l=141.12
 
 * gain trim capacitors
-* Binary, so the code is monotonic. The worst step is 4.5 % of the gain, between codes 0 and 1.
-xctp0 tp0 outn sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52
-xctn0 tn0 outp sky130_fd_pr__cap_mim_m3_1 w=29.52 l=29.52
-xctp1 tp1 outn sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
-xctn1 tn1 outp sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
-xctp2 tp2 outn sky130_fd_pr__cap_mim_m3_1 w=59.18 l=59.18
-xctn2 tn2 outp sky130_fd_pr__cap_mim_m3_1 w=59.18 l=59.18
-xctp3 tp3 outn sky130_fd_pr__cap_mim_m3_1 w=83.75 l=83.75
-xctn3 tn3 outp sky130_fd_pr__cap_mim_m3_1 w=83.75 l=83.75
+* Binary, so the code is monotonic. The step is 3.8% of the gain at code 0 and 2.4% at code 15.
+xctp0 tp0 outn sky130_fd_pr__cap_mim_m3_1 w=27.53 l=27.53
+xctn0 tn0 outp sky130_fd_pr__cap_mim_m3_1 w=27.53 l=27.53
+xctp1 tp1 outn sky130_fd_pr__cap_mim_m3_1 w=38.99 l=38.99
+xctn1 tn1 outp sky130_fd_pr__cap_mim_m3_1 w=38.99 l=38.99
+xctp2 tp2 outn sky130_fd_pr__cap_mim_m3_1 w=55.2 l=55.2
+xctn2 tn2 outp sky130_fd_pr__cap_mim_m3_1 w=55.2 l=55.2
+xctp3 tp3 outn sky130_fd_pr__cap_mim_m3_1 w=78.13 l=78.13
+xctn3 tn3 outp sky130_fd_pr__cap_mim_m3_1 w=78.13 l=78.13
 
 * cmfb capacitors
 * Cs is 1 pF against about 22 pF of sink gates on ctl. Cr at Cs/4 refreshes Cs over a few

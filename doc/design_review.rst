@@ -31,33 +31,36 @@ Where the covering test is not built yet, the row says so, and the part stands i
      - While rst_n is low, reset stays high, the mixer is open and precharge ties ctl to vbcm (and the
        outputs to vcm, S3).
      - The startup bench at every corner prints ready_us only if the first complete window matches the
-       third within 1% of full scale. ``make startup-cases`` runs it with the precharge disabled: at tt the
+       third within 1% of full scale. The band leaves out the sequence's reset quarters, where the
+       extracted OTA lets the common mode dip by about 15 mV, and the bench prints that dip. ``make startup-cases`` runs it with the precharge disabled: at tt the
        output common mode then needs 1020 us and the first window is 9.9 mV off the third (schematic).
    * - R3
      - R*C spans 1.67:1 over the kit's corners and res_high_po drifts the gain by +-4.4%, while a 4-bit
        bank leaves +-1.7% or more at 27 C, so +-6% is out of reach for some process points.
      - high
-     - None within a 4-bit bank. The trim aims 1.45% high, and gain is the difference of a 20 mV and a zero
-       window at the same code, supply and temperature.
-     - The trim bench prints each point. ``tests/test_trim.py`` injects a known offset into the gain
-       measurement.
+     - None within a 4-bit bank for every process point. The trim aims 1.45% high, gain is the difference
+       of a 20 mV and a zero window at the same code, supply and temperature, and the bank (39.9 pF fixed,
+       1.53 pF steps) puts the slow, tt and fast corners on codes 0, 6 and 14.85 at that aim.
+     - The trim bench prints each point: -4.85% to +4.51% over the three corners with the cells
+       extracted. ``tests/test_trim.py`` injects a known offset into the gain measurement.
    * - R4
      - Noise had no margin at the fast corner once the pair's gm, R at 125 C, the pair's capacitance and the
        DAC were counted.
      - high
      - OTA at most 35 nV/rtHz at 125 C, folding sinks with L of 20 um or more, noise bench at the gain code
        the trim would pick.
-     - The noise bench at every corner, printing each device's and each block's share. The crossing of
-       slow resistors with 125 C was run outside CI with ``signoff sim signoff/hodra.toml noise --corner
-       slow --at temp=125``: 615 nV/rtHz on the schematic, within 700 and above the 600 stretch.
+     - The noise bench at every corner, printing each device's and each block's share: 560 nV/rtHz at
+       fast with the cells extracted. ``make crossed-corners`` runs it at the crossed corners, where slow
+       transistors with high resistors at 125 C give 621 nV/rtHz and fast transistors with high
+       resistors at 125 C 651 nV/rtHz, within 700 and above the 600 stretch.
    * - R5
      - A transistor-level trim of 20 windows of 127 chips per run broke the CI time.
      - high
      - Search on the first 16 chips of frozen N = 63 windows, gain from back-to-back N = 63 windows, supply
        stepped inside one transient for each temperature, samples measuring offset only.
-     - The trim bench. One 127-chip window at tt took 115 s of CPU against the 60 s planned, a corner's
-       trim run 33 to 34 min and a sample's 18 to 19 min, and the whole sign-off run 39.5 min on 8 cores
-       against 30 min, all on the schematic (README, Simulation time). These limits are still missed.
+     - The trim bench. With the cells extracted, one 127-chip window at tt takes 170 s of CPU against the
+       60 s planned, a corner's trim run about 48 CPU-minutes and a sample's about 25, and the whole
+       sign-off run 63.7 minutes on 8 cores (README, Simulation time). These limits are still missed.
    * - R6
      - The trim bench never combined 1.62 V with -40 C or either supply with 125 C.
      - medium
@@ -67,7 +70,7 @@ Where the covering test is not built yet, the row says so, and the part stands i
      - In reset the tail keeps only 0.11 to 0.19 V at slow, 1.62 V, -40 C.
      - medium
      - One-device tail with Vdsat of at most 80 mV, the pair's wells tied to its sources, a wide pair.
-     - The reset bench prints the tail's Vsd - Vdsat at slow.
+     - The reset bench prints the tail's Vsd - Vdsat at slow: 163 mV at -40 C with the OTA extracted.
    * - R8
      - At code 15 with the capacitors high, a 10 kOhm reset switch leaves 4.5 mV after a full-scale window
        and 7.8 mV after an overload.
@@ -78,7 +81,8 @@ Where the covering test is not built yet, the row says so, and the part stands i
      - The offset budget assumed a pair area that was not planned, and a DAC range three times the spread.
      - medium
      - About 1000 um2 a pair device, LSB 0.2 mV, range +-3.1 mV.
-     - The trim bench's mismatch samples print the spread before trim and the residual at each point.
+     - The trim bench's mismatch samples print the spread before trim (22.9 mV at 3 sigma over eight
+       samples) and the residual at each point (3.5 mV at worst).
    * - R10
      - The DAC's common-mode current moved the output common mode, which the SC CMFB cannot remove.
      - low
@@ -113,3 +117,35 @@ Where the covering test is not built yet, the row says so, and the part stands i
      - The startup bench. ``make startup-cases`` adds a 1% sink mismatch: at tt the common mode is ready
        after 39 us with the fix and after 326 us with ctl alone held, and in both runs the first window
        matches the third (schematic).
+   * - C1
+     - In a fresh clone with an empty HOME, ``make test`` stopped for want of pytest, and ``make demo`` printed
+       nothing for 16 minutes and then failed with make's Error 1 while the model agreement row had no value.
+     - medium
+     - Both commands build a venv under ``build/venv`` from ``requirements.txt``, and ``.ci/run`` calls
+       ``make test``. The demo prints a progress line every minute, judges its own window record and ends with
+       the window table and a plot.
+     - ``make test`` and ``make demo`` in a fresh clone with an empty HOME and no pytest on the machine.
+       ``tests/test_demo.py`` covers the table, the plot and a missing or garbled record.
+   * - C2
+     - The offset DAC reached about +-33 mV at the N = 127 output against a 3 sigma spread of 35.9 mV.
+     - medium
+     - The DAC's units carry twice the current, so the codes span about +-66 mV at tt.
+     - The trim bench prints ``offset_step_mv`` and ``offset_range_mv`` at every corner and sample.
+   * - C3
+     - 238 time steps a chip where 16 would do, so a window cost 115 s of CPU and a corner's trim 33 minutes.
+     - high
+     - The steps were counted by cause. ngspice cuts trtol to 1 in a circuit with XSPICE devices, and the
+       benches set ``xtrtol`` back to 7. The trim bench runs its three temperatures side by side.
+     - The README's simulation time table gives steps a chip and CPU time before and after, and the whole
+       sign-off's CPU and wall time.
+   * - C4
+     - The power row leaves out the sequencer's own gates.
+     - low
+     - The routed flow's power report is added beside the row.
+     - Not built yet. The flow bench stands in ``signoff/pending``.
+   * - C5
+     - Devices copied with m share one mismatch draw, so the mismatch run overstated the PMOS sources' offset
+       and gave the DAC bit errors that no layout has.
+     - low
+     - The OTA's sources and sinks and every DAC unit are instances of their own, as the layout draws them.
+     - The mismatch run of the trim bench on the corrected netlist, with the drawn cells extracted.

@@ -12,11 +12,33 @@ import waves  # noqa: E402
 
 SCRIPT = "startup"
 BAND_V = 0.010
+QUARTER_LIMIT_S = 1.5 / 256e3
 FULL_SCALE_V = 1.6
 
 
-def ready_time(time, vcm_out, vcm, path):
-    deviation = np.abs(vcm_out - vcm)
+def reset_quarters(time, high):
+    """Samples inside the sequence's reset quarters, leaving out the long reset while rst_n is low."""
+    quarters = np.zeros_like(high)
+    edges = np.diff(high.astype(int))
+    starts = list(np.nonzero(edges == 1)[0] + 1)
+    ends = list(np.nonzero(edges == -1)[0] + 1)
+    if high[0]:
+        starts.insert(0, 0)
+    if high[-1]:
+        ends.append(len(high))
+    for first, stop in zip(starts, ends):
+        if time[stop - 1] - time[first] < QUARTER_LIMIT_S:
+            quarters[first:stop] = True
+    return quarters
+
+
+def ready_time(time, vcm_out, vcm, path, in_reset):
+    """Time after which the output common mode stays within BAND_V of vcm outside the reset quarters.
+
+    Each reset collapses the window's differential output within a fraction of a microsecond, and the
+    common mode dips while it does, so samples with reset asserted are left out.
+    """
+    deviation = np.where(in_reset, 0.0, np.abs(vcm_out - vcm))
     outside = np.nonzero(deviation > BAND_V)[0]
     if outside.size == 0:
         return time[0]
@@ -34,7 +56,8 @@ def measure(args):
     waves.progress(SCRIPT, f"reading {path}")
     table = waves.read_table(path)
     record = waves.Windows(table, path, vdd)
-    (vcm_out,) = waves.require(table, ["vcm_out"], path)
+    vcm_out, reset = waves.require(table, ["vcm_out", "reset"], path)
+    in_reset = reset_quarters(record.time, reset > vdd / 2)
     waves.progress(SCRIPT, f"{record.count()} windows captured")
     if record.count() < 3:
         raise waves.InputError(f"{path}: {record.count()} windows captured, three are needed")
@@ -57,7 +80,14 @@ def measure(args):
         raise waves.InputError(f"the first window is {mismatch * 1e3:.2f} mV from the third "
                                f"(limit {0.01 * FULL_SCALE_V * 1e3:.0f} mV), so no start-up time is given")
 
-    waves.report("ready_us", 1e6 * ready_time(record.time, vcm_out, args.vcm, path))
+    ready = ready_time(record.time, vcm_out, args.vcm, path, in_reset)
+    waves.report("ready_us", 1e6 * ready)
+
+    # Report the common-mode dip of the reset quarters after start-up
+    later = in_reset & (record.time > ready)
+    if not later.any():
+        raise waves.InputError(f"{path}: no reset quarter of the sequence after the start-up time")
+    waves.report("reset_cm_dip_mv", 1e3 * float(np.max(np.abs(vcm_out[later] - args.vcm))))
 
 
 def main(argv=None):

@@ -1,9 +1,15 @@
 # Start-up script tests
 
+import os
+import sys
+
 import numpy as np
 import pytest
 
-from test_waves import STEP, TICK, VDD, Constant, figures, make_record, run_script
+from test_waves import ROOT, STEP, TICK, VDD, Constant, figures, make_record, run_script
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import startup  # noqa: E402
 
 CHIPS = [[1] * 63] * 4
 ARGUMENTS = ["--vdd", "1.8", "--vcm", "0.8"]
@@ -127,7 +133,64 @@ def test_garbled_row_fails(tmp_path):
     path = str(tmp_path / "waves.txt")
     build(path, 0.3, 0.3)
     with open(path, "a") as handle:
-        handle.write(" 1.0e-02 0.1 0.8 0.0 0.0 0.0 -\n")
+        handle.write(" 1.0e-02 0.1 0.8 0.0 0.0 0.0 0.0 -\n")
     result = run_script("startup.py", "--waves", path, *ARGUMENTS)
     assert result.returncode != 0
     assert "not a number" in result.stderr
+
+
+def reset_dip(step):
+    """Common mode settled at step 4000, with a 30 mV dip from step on."""
+    settled = common_mode(4000)
+
+    def shape(time):
+        index = np.rint(time / STEP)
+        return settled(time) + np.interp(index, [step, step + 2, step + 6], [0.0, -0.03, 0.0])
+    return shape
+
+
+def test_dip_inside_a_reset_quarter_is_reported_apart(tmp_path):
+    print("30 mV dip inside the reset quarter of window 3")
+    path = str(tmp_path / "waves.txt")
+    # window 3 starts at 5 + 2 * 252 ticks, and its reset quarter is the tick after the next
+    step = (5 + 2 * 252 + 1) * 32 + 8
+    make_record(path, CHIPS, Constant(0.02), [0.3, 0.3, 0.3], vcm_out=reset_dip(step))
+    values = figures(run_script("startup.py", "--waves", path, *ARGUMENTS).stdout)
+    assert values["ready_us"] == pytest.approx((4000 - 10 + 8) * STEP * 1e6, rel=1e-5)
+    assert values["reset_cm_dip_mv"] == pytest.approx(30.0, rel=1e-3)
+
+
+def test_dip_outside_the_reset_quarters_sets_the_ready_time(tmp_path):
+    print("the same dip in the middle of window 3")
+    path = str(tmp_path / "waves.txt")
+    step = (5 + 2 * 252 + 100) * 32
+    make_record(path, CHIPS, Constant(0.02), [0.3, 0.3, 0.3], vcm_out=reset_dip(step))
+    values = figures(run_script("startup.py", "--waves", path, *ARGUMENTS).stdout)
+    # back inside 10 mV two thirds of the way up the dip's second ramp
+    assert values["ready_us"] == pytest.approx((step + 2 + 4 * 2 / 3) * STEP * 1e6, rel=1e-5)
+    assert values["reset_cm_dip_mv"] < 1.0
+
+
+def test_missing_reset_column_fails(tmp_path):
+    path = str(tmp_path / "waves.txt")
+    build(path, 0.3, 0.3)
+    lines = open(path).read().splitlines()
+    column = lines[0].split().index("reset")
+    with open(path, "w") as handle:
+        for line in lines:
+            fields = line.split()
+            del fields[column]
+            handle.write(" ".join(fields) + "\n")
+    result = run_script("startup.py", "--waves", path, *ARGUMENTS)
+    assert result.returncode != 0
+    assert "missing column reset" in result.stderr
+
+
+def test_long_reset_at_power_up_still_counts():
+    print("reset held for 30 us at power-up, then one reset quarter")
+    time = np.arange(0.0, 100e-6, 0.1e-6)
+    high = (time < 30e-6) | ((time >= 60e-6) & (time < 63.9e-6))
+    quarters = startup.reset_quarters(time, high)
+    assert not quarters[time < 30e-6].any()
+    assert quarters[(time >= 60e-6) & (time < 63.8e-6)].all()
+    assert quarters.sum() == np.sum((time >= 60e-6) & (time < 63.9e-6))

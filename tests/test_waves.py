@@ -78,13 +78,14 @@ def make_record(path, windows, source, values, start=5 * TICK, vdd=VDD, droop=0.
     time = np.arange(0.0, stop, STEP)
     offset = STEP / 2
 
-    straight_edges, cross_edges, sample_edges, segments = [], [], [], []
+    straight_edges, cross_edges, sample_edges, reset_edges, segments = [], [], [], [], []
     captures = []
     for index, sequence in enumerate(windows):
         begin = start + index * length + offset
         if index > 0:
             sample_edges += [(begin, 1), (begin + TICK / 2, 0)]
             captures.append(begin + TICK / 2)
+        reset_edges += [(begin + TICK, 1), (begin + 2 * TICK, 0)]
         for chip, value in enumerate(sequence):
             chip_start = begin + chip * CHIP + (2 * TICK if chip == 0 else 0)
             chip_stop = begin + (chip + 1) * CHIP
@@ -112,6 +113,7 @@ def make_record(path, windows, source, values, start=5 * TICK, vdd=VDD, droop=0.
     if swap_mixer:
         straight, cross = cross, straight
     sample = logic(time, sample_edges, vdd)
+    reset = logic(time, reset_edges, vdd)
 
     # Output held through each hold quarter, with a droop so that only the falling edge reads the value
     vout = np.zeros_like(time)
@@ -126,7 +128,7 @@ def make_record(path, windows, source, values, start=5 * TICK, vdd=VDD, droop=0.
     elif callable(vcm_out):
         vcm_out = vcm_out(time)
     columns = {"time": time, "vout": vout, "vcm_out": vcm_out, "vin": vin,
-               "straight": straight, "cross": cross, "sample": sample}
+               "straight": straight, "cross": cross, "sample": sample, "reset": reset}
     with open(path, "w") as handle:
         handle.write(" " + "".join(f"{name:<18}" for name in columns) + "\n")
         for row in zip(*columns.values()):

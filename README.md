@@ -30,33 +30,80 @@ back to back, with a fixed gap of half a chip at the start of each.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
-no layout yet), from one whole `signoff run signoff/hodra.toml`, and from the bench named in the table.
-`signoff sim signoff/hodra.toml BENCH --corner CORNER` repeats one bench at one corner. Corners are tt
-(1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C,
-resistors and capacitors low). The trim rows hold over the five points 1.8 V at 27 C and 1.62 and 1.98 V
-at -40 and 125 C, and show the worst. The rows that the specification holds on the extracted core are met
-on the schematic only, and every open item is listed in `signoff/pending`.
+Every figure below comes from one whole `signoff run signoff/hodra.toml`, but for the rows marked (1),
+which come from `signoff sim signoff/hodra.toml BENCH --corner CORNER` after the bench was mended (see
+below). Every figure is simulated with the mixer, OTA, CMFB switches and reset switches taken from their extracted
+layout (capacitance only) and the bias, offset DAC and gain bank on the schematic with junction areas and
+estimated wire loads. `signoff sim signoff/hodra.toml BENCH --corner CORNER` repeats one bench at one
+corner. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast
+(ff, 1.98 V, 125 C, resistors and capacitors low). The trim rows hold over the five points 1.8 V at 27 C
+and 1.62 and 1.98 V at -40 and 125 C, and show the worst, and the mismatch rows hold over eight
+fixed-seed samples at tt. Every open item is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Supply power, N = 127 | at most 60 uW | 51.0 uW | | | power |
-| Input noise at 10 kHz (.noise estimate) | at most 700 nV/rtHz | 492 | 441 | 560 | noise |
-| Two-tone error, N = 63, four windows | at most 3% | 0.14% | 0.13% | 0.14% | tones |
-| Differential loop phase margin | at least 60 deg | 76.7 | 81.2 | 72.4 | loop |
-| Common-mode loop phase margin | at least 60 deg | 84.6 | 84.0 | 85.5 | loop |
-| Reset settling, slow at -40 and 125 C | at most 1 mV | | below 0.001 mV | | reset |
-| Start-up to a valid first window | at most 1000 us | 76 us | 45 us | 232 us | startup |
-| Zero-input window output after trim, N = 127, five points | at most 15 mV | 1.13 mV | 1.16 mV | 1.17 mV | trim |
-| Same, eight mismatch samples at tt | at most 15 mV | 4.15 mV worst | | | trim |
-| Zero-input window output before trim, eight samples | reported | 35.9 mV (3 sigma) | | | trim |
-| Window gain error after trim, five points | within +-6% | -6.10% (missed) | +5.89% | +5.05% | trim |
+| Supply power, N = 127 | at most 60 uW | 52.4 uW | | | power |
+| Input noise at 10 kHz (.noise estimate) | at most 700 nV/rtHz | 490 | 444 | 560 | noise |
+| Two-tone error, N = 63, four windows | at most 3% | 0.16% | 0.15% | 0.15% | tones |
+| Differential loop phase margin | at least 60 deg | 75.3 | 79.7 | 71.1 | loop |
+| Common-mode loop phase margin | at least 60 deg | 89.7 | 88.7 | 91.0 | loop |
+| Reset settling, slow at -40 and 125 C (1) | at most 1 mV | | 0.0003 mV | | reset |
+| Start-up to a valid first window (1) | at most 1000 us | 92 us | 19 us | 248 us | startup |
+| Zero-input window output after trim, N = 127, five points | at most 15 mV | 2.27 mV | 2.26 mV | 2.28 mV | trim |
+| Same, eight mismatch samples at tt | at most 15 mV | 3.49 mV worst | | | trim |
+| Zero-input window output before trim, eight samples | reported | 22.9 mV (3 sigma) | | | trim |
+| Window gain error after trim, five points | within +-6% | -4.48 to +4.43% | -4.41 to +4.51% | -4.85 to +4.03% | trim |
+| Model against transistors, two-tone windows | at most 4% | not built | | | tones |
 
-Supply power counts the analog cells, the kit buffer cells and the 1 uA reference, over one window with
+Supply power counts the analog cells, the PDK buffer cells and the 1 uA reference, over one window with
 the sequence running. The sequencer's own gates run as RTL in the co-simulation and are not counted.
 The noise figure is an estimate from `.noise` with the mixer static, because ngspice has no periodic
-noise analysis and its devices are silent in a transient. The two loop margins are the worst of three
-states: integrating at gain codes 0 and 15, and in reset at code 15, with the CMFB held in its sensing phase.
+noise analysis and its devices are silent in a transient. The input resistors give 55% of the output noise
+power at tt (53% at fast), the extracted OTA 44% (47% at fast) and the offset DAC under 1%. The two loop
+margins are the worst of three states: integrating at gain codes 0 and 15, and in reset at code 15, with
+the CMFB held in its sensing phase.
+
+The reset bench now reads the tail's Vdsat from its bias diode, because the extracted OTA renames its
+devices, and gives 163 mV of tail headroom at slow and -40 C (at least 50 mV, finding R7). The start-up
+bench leaves the sequence's reset quarters out of the common-mode band. Each reset collapses the window's
+differential output within 0.2 us, and the common mode dips by 15.6 mV at tt (14.0 mV at slow and 13.9 mV
+at fast) while it does, against 7.2 mV with the OTA on its schematic. The first window matches the third
+within 0.002 mV at every corner.
+
+The trim picked gain code 6 at tt, 0 at slow and 15 at fast, which put the gain 1.43%, 1.51% and 1.04%
+above nominal at 1.8 V and 27 C. The offset DAC's step at the N = 127 output is 3.8 to 4.9 mV over the
+corners and samples, and its codes reach at least +-58 mV about mid code (slow corner), 7.6 times the
+untrimmed sigma of 7.6 mV over the eight samples. Before trim the samples ranged from -19.5 to +5.0 mV.
+
+## Drawn cells
+
+The mixer, the OTA, the CMFB switches and the reset switches are drawn by the Magic scripts under
+`layout/`, one a cell, from the PDK's device generators. `make layout` writes their GDS into
+`build/layout/`, and `make layout-png` redraws the pictures below from it. The input pair is a 4 by 10
+array of fingers in ABBA and BAAB rows with a dummy at each row end, in an n-well of its own tied to the
+tail. The folding sinks share one row whose stripes give both sides one centroid, the PMOS sources are
+interdigitated, and the switch cells mirror their p and n halves about the differential axis. Every
+resistor and capacitor stays a schematic PDK device in `hodra_integrator` with its estimated wire loads.
+
+The channel's benches simulate each drawn cell from its capacitance-only extraction. Each cell also has
+a configuration of its own in `signoff/` with DRC (KLayout and Magic), LVS (netgen) and one row on the
+extracted cell. The figures below come from one `signoff run` of each configuration.
+
+| Cell | Area | Row | Limit | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| hodra_ota | 36301 um2 | differential DC gain | at least 70 dB | 75.5 dB | 75.1 dB | 73.9 dB |
+| hodra_mixer | 233 um2 | worst gate on-resistance, 0.5 to 0.9 V | at most 20 kOhm | 2.63 kOhm | 16.5 kOhm | 1.41 kOhm |
+| hodra_reset | 161 um2 | gate on-resistance at 0.8 V, -40 and 125 C | at most 7 kOhm | 0.56 kOhm | 2.82 kOhm | 0.34 kOhm |
+| hodra_cmfb | 663 um2 | worst switch on-resistance | at most 1000 kOhm | 20.0 kOhm | 83.3 kOhm | 7.98 kOhm |
+
+The mixer's bound keeps its gates under 0.5% of the 4 MOhm input resistance, and the reset bound comes
+from settling 75 pF within 1 mV in the 3.9 us reset quarter after an overload. The OTA's planted layout
+fault (`tests/faults/pair_well_untied.patch`, the vias from the tail to the pair's well left out) fails
+LVS.
+
+| hodra_ota | hodra_mixer | hodra_reset | hodra_cmfb |
+|---|---|---|---|
+| ![OTA](doc/layout_hodra_ota.png) | ![mixer](doc/layout_hodra_mixer.png) | ![reset](doc/layout_hodra_reset.png) | ![CMFB](doc/layout_hodra_cmfb.png) |
 
 ## Tools
 
@@ -138,18 +185,31 @@ Chip bit 0 is +1 (straight) and bit 1 is -1 (crossed). phi_a and phi_b never ove
 
 ## Simulation time
 
-The figures below are CPU time on one thread, read from the runs named. The trim figures come from one
-whole `signoff run signoff/hodra.toml`.
+The figures below are CPU time on one thread. Steps a chip are the transient's time points over the chips
+simulated.
 
-| Run | CPU time | Plan |
-|---|---|---|
-| One 127-chip window of the whole channel at tt (`signoff sim signoff/hodra.toml power --corner tt`) | 115 s | 60 s |
-| One trim run at a corner, codes searched and five points measured (trim bench) | 33 to 34 min | 15 min |
-| One trim run of a mismatch sample, offset only (trim bench) | 18 to 19 min | |
-| Whole `signoff run signoff/hodra.toml` on 8 cores (wall time) | 39.5 min | 30 min |
+| Run | Steps a chip | CPU time | Aim |
+|---|---|---|---|
+| One 127-chip window at tt, first cut on the schematic, trtol cut to 1 (power bench) | 238 | 115 s | 60 s |
+| Same, four cells extracted, `xtrtol` 7 (`signoff sim signoff/hodra.toml power --corner tt`) | 192 | 170 s | 60 s |
+| One trim run at a corner, codes searched and five points measured (trim bench, whole run below) | | 47 to 49 min | |
+| One trim run of a mismatch sample, offset only (trim bench, whole run below) | | 24.5 to 26.8 min | |
+| Whole `signoff run signoff/hodra.toml` on 8 cores | | 414 min (63.7 min wall) | 200 min |
 
-Runs of the power deck's first 500 us, made outside the project's benches, showed about 3 ms of CPU per
-time step and about 30 steps at each clock edge, because the kit's buffer cells switch in tens of
-picoseconds. Both the window and the trim run are therefore
-slower than planned, and a corner's trim run alone lasts longer than the 30 minutes planned for the whole
-run. The trim bench is allowed 60 minutes a run.
+Counted on a 520 us slice of the power deck at tt on the schematic, each clock edge (eight a chip) costs
+16 to 17 steps, four on its 5 ns ramp and twelve to grow back, because ngspice starts at a tenth of the
+step after a breakpoint and at most doubles it each step. These edges alone cost about 130 steps a chip.
+A half tick in which a sequencer output switches costs 40 to 46 steps, because ngspice cuts trtol from 7
+to 1 in any circuit that holds XSPICE devices and then resolves each PDK buffer edge in steps of 2 to 30
+ps. With about five such events a chip they cost about 110 steps. The channel's benches therefore set
+`xtrtol` back to 7 (in `signoff/hodra.toml` and the trim bench's own decks), which took the two-tone deck
+at tt from 236 to 182 steps a chip while its four window errors moved by under 6 uV against a run with a
+0.2 us step cap.
+
+The extracted cells did not give that time back. The OTA's extraction holds 76 devices where its
+schematic had 30 (every finger and dummy of the pair is a device), and the offset DAC's units are now 31
+instances, so each step costs nearly twice the CPU it did. The trim bench runs its three temperatures
+side by side, which shortens a run's wall time but not its CPU time. Its time-out is 120 minutes, because a
+corner's run took about 50 minutes of wall time under the whole run's load. The aims of 60 s a window,
+a third of each time-out and 200 CPU-minutes for the whole run are missed and stand in
+`signoff/pending`. On a 2-core machine the whole run would take about 3.5 hours, beyond CI's 2 hours.

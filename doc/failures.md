@@ -8,7 +8,9 @@ development decks at the block level, which are not kept in the project.
 The first mixer used regular-threshold transmission gates of 1 um. At slow, 1.62 V, -40 C their
 on-resistance was 5 kOhm at 0.5 V and 90 kOhm at 0.9 V, a 2% swing of the 4 MOhm input resistance over
 the signal range. Both gate types are weak there because their thresholds approach half the supply.
-The gates are now low-threshold devices (n 1/0.15, p 2/0.35), which stay between 2.5 and 8 kOhm.
+The gates are now low-threshold devices (n 1/0.15, p 2/0.35). The extracted mixer's own bench (mixer_ron)
+gives 1.7 to 16.5 kOhm over the range at slow and -40 C, and at most 7.2 kOhm at slow and 125 C. An earlier
+version of this note gave 2.5 to 8 kOhm, which holds at 125 C only.
 
 ## Output common mode 27 mV low
 The OTA's PMOS sources ran at another Vsd than their bias diode, and a narrow low-threshold copy carried
@@ -76,3 +78,57 @@ The trim at tt picked gain code 6, which gives -0.29% at 27 C. The input resisto
 A 27 C gain must fall between about -0.2% and +3.0% to hold +-6% at both ends, a window of 3.3%, while
 the bank's step at tt is 3.5%, so the nearest code can land outside it. No fix yet. This is the first
 recorded attempt at the gain row.
+
+## Layout generators drawn at the origin
+Calling the kit's `sky130::*_draw` procedures directly placed every OTA device at the origin, because each
+call resets the edit box, and Magic found 788 DRC errors. Each device is now a cell of its own, made with
+`magic::gencell_makecell` and placed with `getcell`.
+
+## Tap ring contacts at the corners
+Tap rings with contacts on all four sides put contacts too close together at the corners (mcon.2 and
+met1.1). The rings of the OTA now carry contacts on their left and right sides only.
+
+## Latch-up distance in the sink row
+The OTA's 24 um sink row left N diffusion more than 15 um from a P tap (LU.2) with the ring alone. A tap
+row now runs between the cascodes and the sinks.
+
+## GDS top cell named after its path
+Writing the GDS through a path named the top cell `build/layout/hodra_ota`, which LVS did not find. The
+layout scripts change into build/layout before `gds write`.
+
+## Time steps at every buffer edge
+One 127-chip window at tt took 238 time steps a chip and 115 s of CPU (power bench). Counted on a 520 us
+slice of the power deck, every clock edge (eight a chip) costs 16 to 17 steps, four on its 5 ns ramp and
+twelve to grow back, because ngspice restarts at a tenth of the step after a breakpoint and at most
+doubles it each step. A half tick in which a sequencer output switches costs 40 to 46 steps, because the
+kit buffer edges are then resolved in steps of 2 to 30 ps. The cause is that ngspice cuts trtol from 7
+to 1 in any circuit that holds XSPICE devices. The benches now set `xtrtol` to 7, the usual value, which
+took the two-tone deck at tt from 236 to 182 steps a chip. Its four window errors moved by under 6 uV
+against a run with a 0.2 us step cap (schematic). A charge tolerance of 1 pC cut the steps further but
+moved the window errors by up to 0.09 mV, device bypass moved the gain by 1%, and 100 ns clock edges saved
+only 6% of the steps, so none of them is used.
+
+## Gain met with a bank centred on the trim's aim
+The second attempt at the gain row gave the bank a 39.9 pF fixed part and binary steps of 1.53 pF, chosen
+from the PDK's resistor and capacitor corners so that the slow corner needs code 0 and tt code 6 to land
+on the trim's aim of +1.45% at 27 C, with the fast corner at code 14.85. The first attempt's 39.4 pF and
+1.76 pF steps had left slow below code 0 (+2.8% at 27 C) and tt 0.4 code off its aim (-6.10% at 125 C).
+The whole sign-off run then gave +1.43%, +1.51% and +1.04% at 27 C, and -4.85% to +4.51% over the five
+points of every corner (trim bench, extracted cells). A third attempt was not needed. Process points
+between the corners can still land up to half a step from the aim, 1.9% at the slow end, against the
+1.6% that the resistors' temperature drift leaves, as review finding R3 says.
+
+## Reset bench lost its tail probe
+The reset bench read the tail's Vdsat from the OTA's own device, and the extracted OTA renames its
+devices, so the measure failed and every crossed corner run of the bench gave no figure. The bench now
+reads Vdsat from the tail's bias diode, one unit of the tail at the same gate voltage and current density.
+
+## Common-mode dip at every reset
+With the OTA extracted, the output common mode dips by 15.6 mV for about 0.4 us each time reset collapses
+a window's differential output (startup bench at tt, 98 mV window). Start-up runs with only the reset
+switches or only the CMFB switches extracted gave 7.3 mV, and the OTA alone extracted 15.5 mV, so the
+extracted OTA's slower common-mode response is the cause. The start-up bench required the instantaneous
+common mode to stay within 10 mV and so never called the channel ready. It now leaves the sequence's
+reset quarters out of that band, because the integrator's output is cleared there and no window is read,
+and prints the largest dip in them as reset_cm_dip_mv. A larger window dips further, which the reset bench
+covers with its overdriven window.
