@@ -17,7 +17,7 @@ LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/common/*.tcl)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || \
 	  { tail -n 20 build/layout/$*.log; exit 1; }

@@ -113,17 +113,20 @@ def test_too_few_windows_fail(tmp_path):
     assert "three are needed" in result.stderr
 
 
-def test_missing_common_mode_column_fails(tmp_path):
-    path = str(tmp_path / "waves.txt")
-    build(path, 0.3, 0.3)
+def drop_column(path, name):
     lines = open(path).read().splitlines()
-    header = lines[0].split()
-    column = header.index("vcm_out")
+    column = lines[0].split().index(name)
     with open(path, "w") as handle:
         for line in lines:
             fields = line.split()
             del fields[column]
             handle.write(" ".join(fields) + "\n")
+
+
+def test_missing_common_mode_column_fails(tmp_path):
+    path = str(tmp_path / "waves.txt")
+    build(path, 0.3, 0.3)
+    drop_column(path, "vcm_out")
     result = run_script("startup.py", "--waves", path, *ARGUMENTS)
     assert result.returncode != 0
     assert "missing column vcm_out" in result.stderr
@@ -174,13 +177,7 @@ def test_dip_outside_the_reset_quarters_sets_the_ready_time(tmp_path):
 def test_missing_reset_column_fails(tmp_path):
     path = str(tmp_path / "waves.txt")
     build(path, 0.3, 0.3)
-    lines = open(path).read().splitlines()
-    column = lines[0].split().index("reset")
-    with open(path, "w") as handle:
-        for line in lines:
-            fields = line.split()
-            del fields[column]
-            handle.write(" ".join(fields) + "\n")
+    drop_column(path, "reset")
     result = run_script("startup.py", "--waves", path, *ARGUMENTS)
     assert result.returncode != 0
     assert "missing column reset" in result.stderr
