@@ -24,8 +24,8 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/common/*.tcl)
 	@test -s $@ || { echo "layout: $< wrote no $@"; tail -n 20 build/layout/$*.log; exit 1; }
 
 # a picture of each drawn cell, doc/layout_CELL.png, from KLayout's Python module
-layout-png: layout
-	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} scripts/layout_png.py
+layout-png: layout venv
+	$(PYTHON) scripts/layout_png.py
 
 # unit tests of scripts and logic
 test: all unit rtl-test

@@ -1,16 +1,15 @@
 # Layout picture tests
 
-import os
 import pathlib
 import struct
 import subprocess
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "layout_png.py"
 
-# The klayout module lives in the kit's Python, not in the project's venv.
 MAKE_GDS = """
 import sys
 import klayout.db as db
@@ -24,9 +23,7 @@ layout.write(sys.argv[1])
 
 
 def kit_python():
-    python = os.environ.get("PYTHON_EXE")
-    assert python, "PYTHON_EXE must name a Python with the klayout module"
-    return python
+    return sys.executable
 
 
 def make_gds(path, name, width_nm, height_nm):

@@ -122,7 +122,7 @@ and the tests of the measurement scripts and the sequencer with
 
     make test
 
-Both commands first build a virtual environment in `build/venv` and install NumPy, pytest and Matplotlib
+Both commands first build a virtual environment in `build/venv` and install NumPy, pytest, Matplotlib and KLayout
 into it from `requirements.txt`, so they need nothing but `python3 -m venv` and access to PyPI. The
 environment is built again when `requirements.txt` changes. The benches' scripts run as `python3`, so
 the demo puts `build/venv/bin` first in `PATH`.
@@ -146,6 +146,10 @@ windows, or when the bench's script rejects it. You can rebuild the table and pl
 without a simulation:
 
     build/venv/bin/python3 scripts/demo.py --record build/demo/signoff/spec/tones/tt/waves.txt
+
+`make layout` draws the four cells into `build/layout/` (`make all` includes it), `make layout-png`
+redraws their pictures in `doc/` with KLayout's Python module, and `make crossed-corners`
+runs the crossed-corner table described below, outside CI.
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test`, prints `signoff/pending`
 and runs `signoff run` on each configuration in `signoff/`. It passes on SIGNOFF PASS or OPEN only.
