@@ -176,8 +176,10 @@ def test_sample_measures_offset_only(capsys):
     assert not any(line.startswith("gain_error_pct") for line in values)
     assert sum(line.startswith("offset_mv") for line in values) == 5
     assert all(window.input_v == 0 for plan in channel.plans for window in plan.windows)
-    assert [plan.name for plan in channel.plans] == [
-        "offset_search", "offset_check", "measure_27c", "measure_minus40c", "measure_125c"]
+    # The three measuring plans run side by side, so only the first two keep their order
+    names = [plan.name for plan in channel.plans]
+    assert names[:2] == ["offset_search", "offset_check"]
+    assert sorted(names[2:]) == ["measure_125c", "measure_27c", "measure_minus40c"]
 
 
 def test_cpu_time_is_reported(capsys):
