@@ -105,6 +105,36 @@ LVS.
 |---|---|---|---|
 | ![OTA](doc/layout_hodra_ota.png) | ![mixer](doc/layout_hodra_mixer.png) | ![reset](doc/layout_hodra_reset.png) | ![CMFB](doc/layout_hodra_cmfb.png) |
 
+## Crossed corners
+
+The locked corners pair slow transistors with cold, low supply and high resistors and capacitors, and
+fast transistors with the opposite. `make crossed-corners` runs each block's shortest bench at the
+crossings that the specification's ranges allow, outside CI, and writes its table to
+`build/crossed/table.md`. Its configurations in `crossed/` add two corners to the project's own (slow
+transistors with resistors and capacitors low, fast transistors with them high). The figures below come
+from one run of the target, with the drawn cells extracted and the bias, DAC and gain bank on the
+schematic. The loop margins are the worst of the bench's three states.
+
+| Row | Limit | ss, RC high, 1.62 V, 125 C | ff, RC low, 1.62 V, 125 C | ss, RC low, 1.62 V, -40 C | ss, RC low, 1.62 V, 125 C | ff, RC high, 1.62 V, 125 C | ff, RC high, 1.98 V, -40 C |
+|---|---|---|---|---|---|---|---|
+| Input noise at 10 kHz (nV/rtHz) | at most 700 | 621 | 563 | 391 | 557 | 651 | 452 |
+| Differential loop margin (deg) | at least 60 | 76.8 | 71.1 | 78.6 | 75.7 | 72.2 | 73.9 |
+| Common-mode loop margin (deg) | at least 60 | 89.1 | 91.0 | 91.5 | 92.0 | 88.0 | 87.4 |
+| Reset settling (mV) | at most 1 | 0.0003 | 0.003 | 0.006 | 0.005 | 0.0004 | 0.0005 |
+| Tail headroom in reset (mV) | at least 50 | 475 | 782 | 401 | 769 | 626 | 679 |
+| OTA DC gain (dB) | at least 70 | 75.9 | 72.7 | 75.1 | 75.9 | 72.7 | 73.6 |
+| Mixer gate on-resistance (kOhm) | at most 20 | 7.20 | 3.40 | 16.5 | 7.20 | 3.40 | 1.02 |
+| Reset gate on-resistance (kOhm) | at most 7 | 1.48 | 0.76 | 2.82 | 1.48 | 0.76 | 0.22 |
+| CMFB switch on-resistance (kOhm) | at most 1000 | 37.1 | 17.8 | 83.3 | 37.1 | 17.8 | 7.84 |
+
+Every row holds at every crossing. The noise stays within 700 nV/rtHz but exceeds the 600 nV/rtHz stretch
+at two crossings, slow and fast transistors with high resistors at 1.62 V and 125 C, because the pair's
+gm falls at 125 C while the resistors' own noise and the noise gain rise. The first run of the target
+gave no reset figure at any crossing, because the reset bench then read the tail's Vdsat from an OTA
+device that the extraction renames. The bench was mended, and every figure above comes from a second whole run. The
+tail headroom is the project's own stretch row in `crossed/hodra.toml`. The long channel transients
+(tones, trim, power, start-up) are not run at the crossings.
+
 ## Tools
 
 The project needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Python 3 with its
