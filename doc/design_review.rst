@@ -148,4 +148,5 @@ Where the covering test is not built yet, the row says so, and the part stands i
        and gave the DAC bit errors that no layout has.
      - low
      - The OTA's sources and sinks and every DAC unit are instances of their own, as the layout draws them.
-     - The mismatch run of the trim bench on the corrected netlist, with the drawn cells extracted.
+     - The mismatch run of the trim bench on the corrected netlist, with the drawn cells extracted: the
+       untrimmed spread fell from 35.9 to 22.9 mV at 3 sigma over the eight samples.

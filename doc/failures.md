@@ -132,3 +132,9 @@ common mode to stay within 10 mV and so never called the channel ready. It now l
 reset quarters out of that band, because the integrator's output is cleared there and no window is read,
 and prints the largest dip in them as reset_cm_dip_mv. A larger window dips further, which the reset bench
 covers with its overdriven window.
+
+## Trim run near its time-out with the cells extracted
+With the four cells extracted and the DAC's units split, a step costs nearly twice the CPU it did, and
+in the whole sign-off run a corner's trim run took about 48 CPU-minutes and 50 minutes of wall time
+against its 60-minute time-out. The trim bench now simulates its three temperatures side by side and has
+120 minutes. The plan's aims of 60 s a window and 200 CPU-minutes for the whole run are still missed.
