@@ -1,8 +1,9 @@
 # Design failures
 
-Each note gives what failed while the channel was built, its cause and the fix. Every figure here comes
-from the schematic. Where a note names a bench, the figure is that bench's; the others come from
-development decks at the block level, which are not kept in the project.
+Each note gives what failed while the channel was built, its cause and the fix. The notes before the
+layout was drawn give schematic figures, and the later ones say whether a figure comes from the
+schematic or from the extracted cells. Where a note names a bench, the figure is that bench's, and the
+others come from development decks, which are not kept in the project.
 
 ## Mixer on-resistance at the slow corner
 The first mixer used regular-threshold transmission gates of 1 um. At slow, 1.62 V, -40 C their
