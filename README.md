@@ -30,11 +30,11 @@ back to back, with a fixed gap of half a chip at the start of each.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hodra.toml`, but for the rows marked (1),
-which come from `signoff sim signoff/hodra.toml BENCH --corner CORNER` after the bench was mended (see
-below). Every figure is simulated with the mixer, OTA, CMFB switches and reset switches taken from their extracted
-layout (capacitance only) and the bias, offset DAC and gain bank on the schematic with junction areas and
-estimated wire loads. `signoff sim signoff/hodra.toml BENCH --corner CORNER` repeats one bench at one
+Every figure below comes from one whole `signoff run signoff/hodra.toml`, made by `.ci/run` in a clean
+clone of this tree. Every figure is simulated with the mixer, OTA, CMFB switches and reset switches
+taken from their extracted layout (capacitance only) and the bias, offset DAC and gain bank on the
+schematic with junction areas and estimated wire loads. The tool's own table calls such a figure
+schematic, because three of the cells have no layout. `signoff sim signoff/hodra.toml BENCH --corner CORNER` repeats one bench at one
 corner. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast
 (ff, 1.98 V, 125 C, resistors and capacitors low). The trim rows hold over the five points 1.8 V at 27 C
 and 1.62 and 1.98 V at -40 and 125 C, and show the worst, and the mismatch rows hold over eight
@@ -47,8 +47,8 @@ fixed-seed samples at tt. Every open item is listed in `signoff/pending`.
 | Two-tone error, N = 63, four windows | at most 3% | 0.16% | 0.15% | 0.15% | tones |
 | Differential loop phase margin | at least 60 deg | 75.3 | 79.7 | 71.1 | loop |
 | Common-mode loop phase margin | at least 60 deg | 89.7 | 88.7 | 91.0 | loop |
-| Reset settling, slow at -40 and 125 C (1) | at most 1 mV | | 0.0003 mV | | reset |
-| Start-up to a valid first window (1) | at most 1000 us | 92 us | 19 us | 248 us | startup |
+| Reset settling, slow at -40 and 125 C | at most 1 mV | | 0.0003 mV | | reset |
+| Start-up to a valid first window | at most 1000 us | 92 us | 19 us | 248 us | startup |
 | Zero-input window output after trim, N = 127, five points | at most 15 mV | 2.27 mV | 2.26 mV | 2.28 mV | trim |
 | Same, eight mismatch samples at tt | at most 15 mV | 3.49 mV worst | | | trim |
 | Zero-input window output before trim, eight samples | reported | 22.9 mV (3 sigma) | | | trim |
