@@ -228,7 +228,8 @@ simulated.
 | Same, four cells extracted, `xtrtol` 7 (`signoff sim signoff/hodra.toml power --corner tt`) | 192 | 170 s | 60 s |
 | One trim run at a corner, codes searched and five points measured (trim bench, whole run below) | | 47 to 49 min | |
 | One trim run of a mismatch sample, offset only (trim bench, whole run below) | | 24.5 to 26.8 min | |
-| Whole `signoff run signoff/hodra.toml` on 8 cores | | 414 min (63.7 min wall) | 200 min |
+| Whole `signoff run signoff/hodra.toml` on 8 cores, sharing them with other runs | | 414 min (63.7 min wall) | 200 min |
+| Whole `.ci/run` in a clean clone on 8 cores, every configuration | | 62 min wall | |
 
 Counted on a 520 us slice of the power deck at tt on the schematic, each clock edge (eight a chip) costs
 16 to 17 steps, four on its 5 ns ramp and twelve to grow back, because ngspice starts at a tenth of the
