@@ -43,10 +43,10 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # whole sign-off, one configuration at a time
-signoff: all
+signoff: all venv
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \
 	done
 
 # two-tone windows at tt, with their table and plot
@@ -61,14 +61,14 @@ window-time: all
 # start-up of the recorded variants, each patched into a copy, outside CI
 STARTUP_CASES := $(basename $(notdir $(wildcard tests/cases/startup_*.patch)))
 
-startup-cases: all
+startup-cases: all venv
 	@for name in $(STARTUP_CASES); do \
 	  echo "startup-cases: $$name"; \
 	  copy=build/cases/$$name; \
 	  rm -rf $$copy && mkdir -p $$copy/build && \
 	  cp -r benches circuits scripts signoff $$copy/ && cp -r build/rtl $$copy/build/ && \
 	  patch -s -d $$copy -p1 < tests/cases/$$name.patch && \
-	  (cd $$copy && signoff sim signoff/hodra.toml startup --corner tt) || exit 1; \
+	  (cd $$copy && PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/hodra.toml startup --corner tt) || exit 1; \
 	done
 
 # each block's shortest bench at the crossed corners, outside CI, with its table in build/crossed/table.md

@@ -17,7 +17,8 @@ xinvp4 offsetb4 offset4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 
 * binary unit sources
 * A unit is 1/31 of two thirds of ibias, about 21.5 nA, so one code step moves the window output
-* by about 4 mV at N = 127 and the codes span about +-66 mV, 5.5 sigma of the untrimmed spread.
+* by about 4 mV at N = 127 and the codes span about +-66 mV at tt, over 7 sigma of the untrimmed
+* spread in the mismatch run.
 * Every unit is its own instance, because copies made with m share one mismatch draw.
 xunit0 cell0 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xunit1a cell1 vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6

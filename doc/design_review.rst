@@ -130,7 +130,8 @@ Where the covering test is not built yet, the row says so, and the part stands i
      - The offset DAC reached about +-33 mV at the N = 127 output against a 3 sigma spread of 35.9 mV.
      - medium
      - The DAC's units carry twice the current, so the codes span about +-66 mV at tt.
-     - The trim bench prints ``offset_step_mv`` and ``offset_range_mv`` at every corner and sample.
+     - The trim bench prints ``offset_step_mv`` and ``offset_range_mv`` at every corner and sample: a range
+       of at least +-58 mV against an untrimmed sigma of 7.6 mV (whole sign-off run, cells extracted).
    * - C3
      - 238 time steps a chip where 16 would do, so a window cost 115 s of CPU and a corner's trim 33 minutes.
      - high

@@ -139,3 +139,8 @@ With the four cells extracted and the DAC's units split, a step costs nearly twi
 in the whole sign-off run a corner's trim run took about 48 CPU-minutes and 50 minutes of wall time
 against its 60-minute time-out. The trim bench now simulates its three temperatures side by side and has
 120 minutes. The plan's aims of 60 s a window and 200 CPU-minutes for the whole run are still missed.
+
+## Repeated time points in a record
+With some solver settings tried for the time steps, ngspice wrote one instant twice at a breakpoint, and
+the window reader stopped on a time that was not strictly increasing (two-tone deck at tt, schematic).
+The record reader now keeps the last of repeated time points, and time that runs backwards still fails.
