@@ -5,11 +5,13 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit venv signoff demo window-time startup-cases layout layout-png crossed-corners clean
+.PHONY: all test unit venv signoff demo window-time startup-cases layout layout-png crossed-corners model-records datasheet clean
 
 all: rtl layout
 
 include rtl/rtl.mk
+include model/model.mk
+include flow/flow.mk
 
 # drawn cells, one Magic script a cell, each writing build/layout/CELL.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -74,6 +76,20 @@ startup-cases: all venv
 # each block's shortest bench at the crossed corners, outside CI, with its table in build/crossed/table.md
 crossed-corners: all venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) scripts/crossed.py
+
+# long model records at each corner, outside CI: DC linearity at N = 127 and two-tone windows
+RECORD_CORNERS := tt slow fast
+
+model-records: all venv
+	@for corner in $(RECORD_CORNERS); do \
+	  echo "model-records: $$corner"; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim records/hodra.toml records --corner $$corner \
+	    --out build/records/$$corner || exit 1; \
+	done
+
+# datasheet plots in doc/ and its table of rows, from the last whole run of signoff/hodra.toml
+datasheet: venv
+	$(PYTHON) scripts/datasheet_plots.py --spec build/signoff/hodra/spec --out doc --document doc/datasheet.md
 
 clean:
 	rm -rf build spec

@@ -56,11 +56,13 @@ Where the covering test is not built yet, the row says so, and the part stands i
    * - R5
      - A transistor-level trim of 20 windows of 127 chips per run broke the CI time.
      - high
-     - Search on the first 16 chips of frozen N = 63 windows, gain from back-to-back N = 63 windows, supply
-       stepped inside one transient for each temperature, samples measuring offset only.
-     - The trim bench. With the cells extracted, one 127-chip window at tt takes 170 s of CPU against the
-       60 s planned, a corner's trim run about 48 CPU-minutes and a sample's about 25, and the whole
-       sign-off run 63.7 minutes on 8 cores (README, Simulation time). These limits are still missed.
+     - The trim's codes come from the real-number model's tester task, whose parameters come from about a
+       minute of block runs of the same corner or sample. The transistors measure only the untrimmed window
+       and the five points, in one transient for each temperature with the supply stepped inside it.
+     - The trim bench. A corner's run took 41 to 42 CPU-minutes in the whole sign-off run (47 to 49 with
+       the transistor search) and 30 alone. One 127-chip window at tt still takes 170 s of CPU against the
+       60 s planned, and the whole run 59 minutes on 8 cores (README, Simulation time). These aims are
+       still missed.
    * - R6
      - The trim bench never combined 1.62 V with -40 C or either supply with 125 C.
      - medium
@@ -93,8 +95,10 @@ Where the covering test is not built yet, the row says so, and the part stands i
        window of neither length.
      - low
      - long, member and freeze are registered at chip 0, quarter 0, where both LFSRs are reloaded.
-     - ``tests/rtl`` changes member mid-window and checks that it acts at the next window. The sequencer's
-       full self-checking bench is not built yet.
+     - The sequencer bench (``tests/rtl/hodra_sequencer_tb.sv``) changes each pin at random clocks inside a
+       window in every family (seed 11), and at the first and last nanoseconds, and checks that the window
+       finishes unchanged and the next one is the new member: 0 failures over 194 members in the whole
+       sign-off run (RTL).
    * - S1
      - The sample strobe fell on the edge that starts the reset, so an ADC that captures on the falling edge
        of sample 10 ns late loses 2.9% of full scale.
@@ -130,8 +134,9 @@ Where the covering test is not built yet, the row says so, and the part stands i
      - The offset DAC reached about +-33 mV at the N = 127 output against a 3 sigma spread of 35.9 mV.
      - medium
      - The DAC's units carry twice the current, so the codes span about +-66 mV at tt.
-     - The trim bench prints ``offset_step_mv`` and ``offset_range_mv`` at every corner and sample: a range
-       of at least +-58 mV against an untrimmed sigma of 7.6 mV (whole sign-off run, cells extracted).
+     - The trim bench prints ``offset_step_mv`` and ``offset_range_mv`` at every corner and sample, from the
+       block runs' offset at every code: a range of at least +-63 mV against an untrimmed sigma of 7.6 mV
+       (whole sign-off run, cells extracted).
    * - C3
      - 238 time steps a chip where 16 would do, so a window cost 115 s of CPU and a corner's trim 33 minutes.
      - high
@@ -143,7 +148,8 @@ Where the covering test is not built yet, the row says so, and the part stands i
      - The power row leaves out the sequencer's own gates.
      - low
      - The routed flow's power report is added beside the row.
-     - Not built yet. The flow bench stands in ``signoff/pending``.
+     - The flow bench prints the routed sequencer's power at tt and 256 kHz, 0.78 uW, so the channel takes
+       52.4 + 0.8 = 53.2 uW against 60 uW (whole sign-off run, README Results).
    * - C5
      - Devices copied with m share one mismatch draw, so the mismatch run overstated the PMOS sources' offset
        and gave the DAC bit errors that no layout has.

@@ -15,6 +15,7 @@ import tomllib
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tones_bench  # noqa: E402
 import waves  # noqa: E402
 
 SCRIPT = "demo"
@@ -34,7 +35,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def bench_roles(config, bench=BENCH):
-    """Window roles from the tones bench's post command, so the demo and the bench agree."""
+    """Window roles of the tones bench's own script, so the demo and the bench agree."""
     try:
         with open(config, "rb") as handle:
             settings = tomllib.load(handle)
@@ -45,11 +46,27 @@ def bench_roles(config, bench=BENCH):
     entries = [entry for entry in settings.get("bench", []) if entry.get("name") == bench]
     if len(entries) != 1:
         raise waves.InputError(f"{config}: {len(entries)} benches named {bench}, one expected")
-    words = shlex.split(entries[0].get("post", ""))
-    scripts = [index for index, word in enumerate(words) if word.endswith("scripts/tones.py")]
-    if not scripts:
-        raise waves.InputError(f"{config}: the {bench} bench does not run scripts/tones.py")
-    return words[scripts[0] + 1:]
+    words = shlex.split(entries[0].get("command", ""))
+    if not any(word.endswith("scripts/tones_bench.py") for word in words):
+        raise waves.InputError(f"{config}: the {bench} bench does not run scripts/tones_bench.py")
+    roles = tones_bench.ROLES
+    return ["--gain-zero", str(roles["gain_zero"]), "--gain-dc", str(roles["gain_dc"]),
+            "--zero", str(roles["zero"]), "--tones", ",".join(str(k) for k in roles["tones"])]
+
+
+def model_figures(log_path, windows):
+    """The model's window values and agreement from the bench's log, labelled as the model's there."""
+    figures = {}
+    with open(log_path) as handle:
+        for line in handle:
+            match = FIGURE.match(line.strip())
+            if match and match.group(1).startswith("model_"):
+                figures[match.group(1)] = float(match.group(2))
+    needed = [f"model_window{k}_v" for k in windows] + ["model_error_pct"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise waves.InputError(f"{log_path}: no {', '.join(missing)}")
+    return [figures[f"model_window{k}_v"] for k in windows], figures["model_error_pct"]
 
 
 def simulate(command, log_path, poll_seconds=POLL_SECONDS, polls_per_line=POLLS_PER_LINE, poll_limit=POLL_LIMIT):
@@ -183,6 +200,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = os.path.abspath(args.out)
     record = os.path.abspath(args.record) if args.record else None
+    model = None
     os.chdir(ROOT)
 
     try:
@@ -204,15 +222,22 @@ def main(argv=None):
             with open(log_path) as handle:
                 sys.stdout.write(handle.read())
             if status != 0:
-                waves.progress(SCRIPT, "signoff sim exits with 1 while the model_agreement row has no value, "
-                                       "so the demo judges the window record itself below.")
-            record = os.path.join(run_folder, "spec", BENCH, CORNER, "waves.txt")
+                raise waves.InputError(f"signoff sim exited with status {status} (see {log_path})")
+            bench_folder = os.path.join(run_folder, "spec", BENCH, CORNER)
+            record = os.path.join(bench_folder, "waves.txt")
+            model, model_error = model_figures(os.path.join(bench_folder, "command.log"), tones_option(roles))
 
         # Judge the window record
         waves.progress(SCRIPT, f"measuring {record}")
         figures = measure(record, roles, args.vdd)
         rows = window_table(figures, roles)
         print_table(rows, figures["zero_window_v"], figures["error_pct"])
+        if model is not None:
+            print("| Window | Model (mV) | Model less measured (mV) |")
+            print("|---|---|---|")
+            for (k, measured, _, _), value in zip(rows, model):
+                print(f"| {k} | {value * 1e3:.3f} | {(value - measured) * 1e3:+.3f} |")
+            print(f"model against transistors = {model_error:.4g} % of the measured rms (model from block runs)")
 
         # Plot the windows against their ideal
         plot(rows, figures["zero_window_v"], figures["error_pct"], image)

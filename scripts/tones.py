@@ -90,6 +90,8 @@ def measure(args):
     if args.model:
         waves.progress(SCRIPT, f"reading {args.model}")
         model = read_model(args.model, args.tones)
+        for k, value in zip(args.tones, model):
+            waves.report(f"model_window{k}_v", value)
         measured_scale = np.sqrt(np.mean(measured ** 2))
         if measured_scale == 0:
             raise waves.InputError("the measured tone vector is zero")

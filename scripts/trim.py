@@ -11,6 +11,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
+import model_params  # noqa: E402
 import waves  # noqa: E402
 
 SCRIPT = "trim"
@@ -25,14 +27,11 @@ CHANGE = 0.75 * TICK
 NOMINAL_GAIN = 1 / 200e-6
 GAIN_AIM = 1.0145
 DC_INPUT = 0.02
-SEARCH_CHIPS = 16
 MEMBER = 2
-OFFSET_CODES = (8, 24)
 OFFSET_MID = 16
 OFFSET_MAX = 31
-GAIN_CODES = (4, 12)
 GAIN_MID = 8
-GAIN_MAX = 15
+MODEL_SEED = 1
 POINTS = [(27, [1.8]), (-40, [1.62, 1.98]), (125, [1.62, 1.98])]
 TRAN_STEP = "0.5u"
 TRAN_MAX_STEP = "1u"
@@ -56,6 +55,15 @@ class Plan:
     windows: list
     partial: int = 0
     cpu_s: float = field(default=0.0, compare=False)
+
+
+@dataclass
+class Codes:
+    """Codes that the model's tester task picked, with the model's DAC step and gain."""
+    offset: int
+    gain: int
+    offset_step_v: float
+    gain_per_s: float
 
 
 def window_starts(plan):
@@ -195,9 +203,7 @@ def deck_text(plan, header, netlist, root, channel=None):
 class Ngspice:
     """Runs one deck a plan in the sign-off folder and reads its record."""
 
-    # An unconnected d_cosim only warns, so its message fails the run too
-    FAILURE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|no such vector"
-                         r"|mismatched xspice/co-simulator", re.I | re.M)
+    FAILURE = waves.NGSPICE_FAILURE
 
     def __init__(self, folder, header, netlist, root):
         self.folder = folder
@@ -282,28 +288,14 @@ class Record:
             raise waves.InputError(f"{self.plan.name}: window {j + 1} does not run the sequence")
 
 
-def interpolate(codes, values, target, top):
-    (a, b), (va, vb) = codes, values
-    if vb == va:
-        raise waves.InputError(f"the trim codes {a} and {b} give the same result")
-    exact = a + (target - va) * (b - a) / (vb - va)
-    code = int(np.clip(np.rint(exact), 0, top))
-    if code != np.rint(exact):
-        waves.progress(SCRIPT, f"code {exact:.2f} lies outside 0 to {top}, so {code} is used")
-    return exact, code
+def output_step(input_step, gain):
+    """DAC step at the N = 127 window output from its input-referred step.
 
-
-def window_step(search_step, gain):
-    """DAC step at the N = 127 window output from its step in the short search windows.
-
-    An input-referred offset reaches the output as Vos (1 + t g) after t of integration, so the step
-    scales by the ratio of that factor at the window's 126.5 chips and at the search's chips.
+    An input-referred offset reaches the output as Vos (1 + t g) after t of integration.
     """
     if gain <= 0:
         raise waves.InputError("the window gain for the DAC step is not positive")
-    window = 1 + (127 - 0.5) * CHIP * gain
-    search = 1 + SEARCH_CHIPS * CHIP * gain
-    return search_step * window / search
+    return input_step * (1 + (127 - 0.5) * CHIP * gain)
 
 
 def gain_of(record, zero, dc):
@@ -314,7 +306,7 @@ def gain_of(record, zero, dc):
 
 # Procedure
 
-def trim(simulate, sample):
+def trim(simulate, sample, codes):
     cpu = 0.0
 
     def run(*plans):
@@ -328,77 +320,43 @@ def trim(simulate, sample):
             records.append(Record(plan, table))
             cpu += plan.cpu_s
             waves.report(f"{plan.name}_cpu_s", plan.cpu_s)
-        return records[0] if len(records) == 1 else records
+        return records
 
-    # Untrimmed window, then the offset search on frozen windows
-    waves.progress(SCRIPT, "offset search at 27 C, 1.8 V")
-    a, b = OFFSET_CODES
-    plan = Plan("offset_search", 27, [
-        Window(127, False, 1.8, OFFSET_MID, GAIN_MID, "untrimmed"),
-        Window(63, True, 1.8, a, GAIN_MID, "search"),
-        Window(63, True, 1.8, b, GAIN_MID, "search")], partial=SEARCH_CHIPS)
-    record = run(plan)
-    record.check_weights(0)
-    waves.report("untrimmed_mv", 1e3 * record.value(0))
-    search = [record.chips_after_reset(j, SEARCH_CHIPS) for j in (1, 2)]
-    waves.report("offset_search_low_mv", 1e3 * search[0])
-    waves.report("offset_search_high_mv", 1e3 * search[1])
-    _, offset_code = interpolate(OFFSET_CODES, search, 0.0, OFFSET_MAX)
-    waves.report("offset_code", offset_code)
-
-    # Check the chosen offset code once
-    plan = Plan("offset_check", 27, [Window(63, True, 1.8, offset_code, GAIN_MID, "check")],
-                partial=SEARCH_CHIPS)
-    record = run(plan)
-    waves.report("offset_check_mv", 1e3 * record.chips_after_reset(0, SEARCH_CHIPS))
-
-    # Gain search on zero and DC windows, corners only
-    gain_code = GAIN_MID
-    if not sample:
-        waves.progress(SCRIPT, "gain search at 27 C, 1.8 V")
-        a, b = GAIN_CODES
-        plan = Plan("gain_search", 27, [
-            Window(63, True, 1.8, offset_code, a, "zero"),
-            Window(63, True, 1.8, offset_code, a, "dc", DC_INPUT),
-            Window(63, True, 1.8, offset_code, b, "zero"),
-            Window(63, True, 1.8, offset_code, b, "dc", DC_INPUT)])
-        record = run(plan)
-        gains = [gain_of(record, 0, 1), gain_of(record, 2, 3)]
-        waves.report("gain_search_low_per_s", gains[0])
-        waves.report("gain_search_high_per_s", gains[1])
-        if min(gains) <= 0:
-            raise waves.InputError("the measured window gain is not positive")
-        _, gain_code = interpolate(GAIN_CODES, [1 / g for g in gains], 1 / (NOMINAL_GAIN * GAIN_AIM), GAIN_MAX)
-        waves.report("gain_code", gain_code)
-        (low, high), (ga, gb) = GAIN_CODES, gains
-        window_gain = 1 / (1 / ga + (gain_code - low) * (1 / gb - 1 / ga) / (high - low))
-    else:
-        window_gain = NOMINAL_GAIN
-
-    # Report the DAC's step and range at the window output
-    a, b = OFFSET_CODES
-    step = abs(window_step((search[1] - search[0]) / (b - a), window_gain))
+    # Codes from the model, and the DAC's step and range at the window output
+    for name, value, top in (("offset_code", codes.offset, OFFSET_MAX), ("gain_code", codes.gain, 15)):
+        if value != int(value) or not 0 <= value <= top:
+            raise waves.InputError(f"{name} {value} is not a code from 0 to {top}")
+        waves.report(name, value)
+    step = abs(output_step(codes.offset_step_v, codes.gain_per_s))
+    if step == 0:
+        raise waves.InputError("the offset DAC has no step")
     waves.report("offset_step_mv", 1e3 * step)
     waves.report("offset_range_mv", 1e3 * step * OFFSET_MAX / 2)
 
     # Hold the codes and visit the measuring points, one transient a temperature
+    # The 27 C transient opens with the untrimmed window at mid codes.
     plans, roles = [], []
     for temp, supplies in POINTS:
         windows, starts = [], []
+        if temp == 27:
+            windows.append(Window(127, False, supplies[0], OFFSET_MID, GAIN_MID, "untrimmed"))
         for index, supply in enumerate(supplies):
             if index:
-                windows.append(Window(63, True, supply, offset_code, gain_code, "settle"))
+                windows.append(Window(63, True, supply, codes.offset, codes.gain, "settle"))
             starts.append(len(windows))
-            windows.append(Window(127, False, supply, offset_code, gain_code, "offset"))
+            windows.append(Window(127, False, supply, codes.offset, codes.gain, "offset"))
             if not sample:
-                windows.append(Window(63, True, supply, offset_code, gain_code, "zero"))
-                windows.append(Window(63, True, supply, offset_code, gain_code, "dc", DC_INPUT))
+                windows.append(Window(63, True, supply, codes.offset, codes.gain, "zero"))
+                windows.append(Window(63, True, supply, codes.offset, codes.gain, "dc", DC_INPUT))
         name = "measure_" + ("minus" if temp < 0 else "") + f"{abs(temp):g}c"
         plans.append(Plan(name, temp, windows))
         roles.append(starts)
     waves.progress(SCRIPT, "measuring at " + ", ".join(f"{temp:g} C" for temp, _ in POINTS))
     records = run(*plans)
     for (temp, supplies), record, starts in zip(POINTS, records, roles):
+        if temp == 27:
+            record.check_weights(0)
+            waves.report("untrimmed_mv", 1e3 * record.value(0))
         for supply, j in zip(supplies, starts):
             waves.progress(SCRIPT, f"point {supply:g} V, {temp:g} C")
             record.check_weights(j)
@@ -408,23 +366,32 @@ def trim(simulate, sample):
                 waves.report("gain_error_pct", 100 * (gain / NOMINAL_GAIN - 1))
 
     waves.report("cpu_s", cpu)
-    return offset_code, gain_code
 
 
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise waves.InputError(f"{', '.join(missing)} not set; the sign-off tool runs this script")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ[name]):
-            raise waves.InputError(f"{name} names no file ({os.environ[name]})")
-    return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+def model_codes(folder, header, netlist, root):
+    """Block runs at 27 C and 1.8 V, then the model's tester task, as production trim does."""
+    waves.progress(SCRIPT, "block runs at 27 C, 1.8 V")
+    parameters, cpu = model_params.measure(os.path.join(folder, "blocks"), header, netlist, root, GAIN_MID,
+                                           point=(27, LEVEL_VDD))
+    waves.report("model_params_cpu_s", cpu)
+    path = os.path.join(folder, "model_params.txt")
+    model_params.write(path, parameters, f"27 C and {LEVEL_VDD:g} V for the {os.environ['SIGNOFF_CORNER']} "
+                       "corner" + (f" sample {os.environ['SIGNOFF_SEED']}" if os.environ.get("SIGNOFF_SEED") else ""))
+
+    # Run the tester task on the model, its noise estimated from .noise
+    waves.progress(SCRIPT, "trim task on the model")
+    found = model.trim(path, seed=MODEL_SEED, noise=True)
+    for name in model.TRIM_FIGURES:
+        waves.report(name, found[name])
+    offsets = [parameters[f"offset_{k}"] for k in range(OFFSET_MAX + 1)]
+    step = (offsets[-1] - offsets[0]) / OFFSET_MAX
+    gain = 1 / (parameters["resistance"] * parameters[f"capacitance_{found['gain_code']}"])
+    return Codes(found["offset_code"], found["gain_code"], step, gain)
 
 
 def main():
     try:
-        folder, header, netlist = environment()
+        folder, header, netlist = waves.environment()
         root = os.getcwd()
         for level in ("hodra_integrator", "hodra_channel"):
             if not os.path.isfile(os.path.join(root, "circuits", f"{level}.spice")):
@@ -434,8 +401,10 @@ def main():
         sample = bool(os.environ.get("SIGNOFF_SEED"))
         kind = f"sample {os.environ['SIGNOFF_SEED']}" if sample else "corner"
         waves.progress(SCRIPT, f"{os.environ['SIGNOFF_CORNER']} {kind}")
-        trim(Ngspice(folder, header, netlist, root), sample)
-    except waves.InputError as error:
+        model.ensure_built()
+        codes = model_codes(folder, header, netlist, root)
+        trim(Ngspice(folder, header, netlist, root), sample, codes)
+    except (waves.InputError, model.ModelError) as error:
         waves.fail(SCRIPT, str(error))
 
 

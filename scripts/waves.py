@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,11 @@ import numpy as np
 
 class InputError(Exception):
     pass
+
+
+# An unconnected d_cosim only warns, so its message fails the run too
+NGSPICE_FAILURE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|no such vector"
+                             r"|mismatched xspice/co-simulator", re.I | re.M)
 
 
 def fail(script, message):
@@ -223,3 +229,15 @@ class Windows:
     def weights(self, k):
         """Set of chip weights that occur in window k."""
         return {w for _, _, w in self.segments(*self.span(k))}
+
+
+def environment():
+    """Run folder, header and netlist of a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise InputError(f"{', '.join(missing)} not set; the sign-off tool runs this script")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise InputError(f"{name} names no file ({os.environ[name]})")
+    return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]

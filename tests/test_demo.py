@@ -96,8 +96,8 @@ def test_bad_record_fails(tmp_path, known_record, damage, message):
 def test_roles_come_from_the_bench(tmp_path):
     assert demo.bench_roles(os.path.join(ROOT, "signoff", "hodra.toml")) == ROLES
     other = tmp_path / "other.toml"
-    other.write_text('[[bench]]\nname = "tones"\ndeck = "x.sp"\npost = "python3 scripts/noise_shares.py"\n')
-    with pytest.raises(waves.InputError, match="does not run scripts/tones.py"):
+    other.write_text('[[bench]]\nname = "tones"\ncommand = "python3 scripts/noise_shares.py"\n')
+    with pytest.raises(waves.InputError, match="does not run scripts/tones_bench.py"):
         demo.bench_roles(str(other))
     other.write_text('[[bench]]\nname = "power"\n')
     with pytest.raises(waves.InputError, match="0 benches named tones"):
@@ -126,3 +126,11 @@ def test_simulation_stops_after_the_poll_limit(tmp_path):
 def test_missing_simulator_fails(tmp_path):
     with pytest.raises(waves.InputError, match="cannot run"):
         demo.simulate([str(tmp_path / "absent")], str(tmp_path / "run.log"), poll_seconds=0.05, poll_limit=5)
+
+
+def test_model_figures_come_from_the_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("window5_v = 0.1\nmodel_window5_v = 0.101\nmodel_window6_v = -0.2\nmodel_error_pct = 0.4\n")
+    assert demo.model_figures(str(log), [5, 6]) == ([0.101, -0.2], 0.4)
+    with pytest.raises(waves.InputError, match="model_window7_v"):
+        demo.model_figures(str(log), [5, 7])

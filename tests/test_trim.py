@@ -97,62 +97,44 @@ class FakeChannel:
         return table
 
 
-def run_trim(channel, sample=False, capsys=None):
-    offset_code, gain_code = trim.trim(channel, sample)
-    output = capsys.readouterr().out if capsys else ""
-    return offset_code, gain_code, output
+def gain_errors(output):
+    return [float(line.split(" = ")[1]) for line in output.splitlines() if line.startswith("gain_error_pct")]
 
 
-def test_search_finds_both_codes(capsys):
-    print("fake channel with its offset zero at code 19.3")
+CODES = trim.Codes(offset=19, gain=7, offset_step_v=-0.4e-3, gain_per_s=5000.0)
+
+
+def run_trim(channel, sample=False, capsys=None, codes=CODES):
+    trim.trim(channel, sample, codes)
+    return capsys.readouterr().out if capsys else ""
+
+
+def test_codes_and_untrimmed_window_are_reported(capsys):
+    print("fake channel with its offset zero at code 19.3, trimmed to 19 and 7")
     channel = FakeChannel()
-    offset_code, gain_code, output = run_trim(channel, capsys=capsys)
-    print(output)
-    assert offset_code == 19
-
-    # Gain code nearest 1.45 percent above nominal
-    target = 1 / (trim.NOMINAL_GAIN * trim.GAIN_AIM)
-    exact = (target - channel.base) / channel.step
-    assert gain_code == int(np.rint(exact))
-    assert gain_code == 7
-    values = figures(output)
+    values = figures(run_trim(channel, capsys=capsys))
     assert values["offset_code"] == 19
     assert values["gain_code"] == 7
+
+    # The untrimmed window runs at the mid codes, 3.3 codes from the zero
     assert values["untrimmed_mv"] == pytest.approx(
         1e3 * channel.slope * (19.3 - 16) * (127 * CHIP - 2 * TICK), rel=2e-3)
+    first = channel.plans[[plan.name for plan in channel.plans].index("measure_27c")].windows[0]
+    assert (first.offset, first.gain, first.role) == (trim.OFFSET_MID, trim.GAIN_MID, "untrimmed")
 
 
-def test_search_follows_the_zero_in_both_directions(capsys):
-    for zero, expected in ((11.6, 12), (22.4, 22), (3.2, 3)):
-        offset_code, _, _ = run_trim(FakeChannel(zero_code=zero), capsys=capsys)
-        assert offset_code == expected
-
-
-def test_gain_search_follows_the_capacitor_in_both_directions(capsys):
-    for base, expected in ((1.5e-4, 9), (1.7e-4, 5)):
-        channel = FakeChannel(base=base)
-        _, gain_code, _ = run_trim(channel, capsys=capsys)
-        exact = (1 / (trim.NOMINAL_GAIN * trim.GAIN_AIM) - base) / channel.step
-        assert gain_code == int(np.rint(exact)) == expected
-
-
-def test_offset_in_gain_windows_leaves_gain_alone(capsys):
-    print("60 mV shift on every frozen window and a residual offset code")
-    _, clean_code, clean = run_trim(FakeChannel(), capsys=capsys)
-    _, shifted_code, shifted = run_trim(FakeChannel(shift=0.06, zero_code=19.45), capsys=capsys)
-    assert shifted_code == clean_code
-    clean_gain = [float(line.split(" = ")[1]) for line in clean.splitlines() if line.startswith("gain_error_pct")]
-    shifted_gain = [float(line.split(" = ")[1]) for line in shifted.splitlines() if line.startswith("gain_error_pct")]
-    assert len(clean_gain) == 5
-    assert shifted_gain == pytest.approx(clean_gain, abs=1e-3)
+def test_every_measured_window_holds_the_given_codes(capsys):
+    channel = FakeChannel()
+    run_trim(channel, capsys=capsys, codes=trim.Codes(11, 3, 0.4e-3, 5000.0))
+    held = [(w.offset, w.gain) for plan in channel.plans for w in plan.windows if w.role != "untrimmed"]
+    assert held and all(pair == (11, 3) for pair in held)
 
 
 def test_points_are_reported_in_order(capsys):
     print("offset and gain that move with temperature and supply")
     channel = FakeChannel(drift=lambda temp, supply: 0.02 * (temp - 27) + 2 * (supply - 1.8),
                           gain_drift=lambda temp, supply: -0.0004 * (temp - 27))
-    offset_code, gain_code, output = run_trim(channel, capsys=capsys)
-    lines = output.splitlines()
+    lines = run_trim(channel, capsys=capsys).splitlines()
     names = [line for line in lines if "point" in line]
     assert names == ["trim: point 1.8 V, 27 C", "trim: point 1.62 V, -40 C", "trim: point 1.98 V, -40 C",
                      "trim: point 1.62 V, 125 C", "trim: point 1.98 V, 125 C"]
@@ -160,55 +142,64 @@ def test_points_are_reported_in_order(capsys):
     gains = [float(line.split(" = ")[1]) for line in lines if line.startswith("gain_error_pct")]
     for (temp, supply), offset, gain in zip(
             [(27, 1.8), (-40, 1.62), (-40, 1.98), (125, 1.62), (125, 1.98)], offsets, gains):
-        slope = channel.offset_slope(offset_code, temp, supply)
+        slope = channel.offset_slope(CODES.offset, temp, supply)
         assert offset == pytest.approx(abs(1e3 * slope * (127 * CHIP - 2 * TICK)), rel=2e-3)
-        expected = 100 * (channel.gain(gain_code, temp, supply) / trim.NOMINAL_GAIN - 1)
+        expected = 100 * (channel.gain(CODES.gain, temp, supply) / trim.NOMINAL_GAIN - 1)
         assert gain == pytest.approx(expected, abs=0.02)
     # The hot points read lower gain than the cold ones
     assert gains[3] < gains[0] < gains[1]
 
 
+def test_offset_in_gain_windows_leaves_gain_alone(capsys):
+    print("60 mV shift on every frozen window")
+    clean = gain_errors(run_trim(FakeChannel(), capsys=capsys))
+    shifted = gain_errors(run_trim(FakeChannel(shift=0.06), capsys=capsys))
+    assert len(clean) == 5
+    assert shifted == pytest.approx(clean, abs=1e-3)
+
+
 def test_sample_measures_offset_only(capsys):
     channel = FakeChannel()
-    offset_code, gain_code, output = run_trim(channel, sample=True, capsys=capsys)
-    values = output.splitlines()
-    assert gain_code == trim.GAIN_MID
+    values = run_trim(channel, sample=True, capsys=capsys).splitlines()
     assert not any(line.startswith("gain_error_pct") for line in values)
     assert sum(line.startswith("offset_mv") for line in values) == 5
+    assert sum(line.startswith("untrimmed_mv") for line in values) == 1
     assert all(window.input_v == 0 for plan in channel.plans for window in plan.windows)
-    # The three measuring plans run side by side, so only the first two keep their order
-    names = [plan.name for plan in channel.plans]
-    assert names[:2] == ["offset_search", "offset_check"]
-    assert sorted(names[2:]) == ["measure_125c", "measure_27c", "measure_minus40c"]
+    assert sorted(plan.name for plan in channel.plans) == ["measure_125c", "measure_27c", "measure_minus40c"]
 
 
 def test_cpu_time_is_reported(capsys):
-    _, _, output = run_trim(FakeChannel(), capsys=capsys)
-    values = figures(output)
-    assert values["offset_search_cpu_s"] == 1.5
-    assert values["cpu_s"] == pytest.approx(1.5 * 6)
+    values = figures(run_trim(FakeChannel(), capsys=capsys))
+    assert values["measure_27c_cpu_s"] == 1.5
+    assert values["cpu_s"] == pytest.approx(1.5 * 3)
 
 
 def test_late_sequencer_fails(capsys):
-    print("record whose windows end a tick late")
+    print("record whose windows end 0.4 of a tick late")
 
     def late(plan, table):
-        table["sample"] = np.interp(table["time"] - TICK, table["time"], table["sample"])
+        table["sample"] = np.interp(table["time"] - 0.4 * TICK, table["time"], table["sample"])
     with pytest.raises(waves.InputError, match="the schedule says"):
-        trim.trim(FakeChannel(tamper=late), False)
+        trim.trim(FakeChannel(tamper=late), False, CODES)
 
 
 def test_crossed_chip_in_frozen_window_fails():
     def crossed(plan, table):
-        if plan.name == "gain_search":
+        if plan.name == "measure_27c":
             table["straight"], table["cross"] = table["cross"].copy(), table["straight"].copy()
     with pytest.raises(waves.InputError, match="crossed chip"):
-        trim.trim(FakeChannel(tamper=crossed), False)
+        trim.trim(FakeChannel(tamper=crossed), False, CODES)
+
+
+def test_code_out_of_range_fails():
+    for codes in (trim.Codes(32, 7, 1e-3, 5000.0), trim.Codes(19, -1, 1e-3, 5000.0), trim.Codes(19, 16, 1e-3, 5000.0)):
+        with pytest.raises(waves.InputError, match="is not a code"):
+            trim.trim(FakeChannel(), False, codes)
 
 
 def test_dead_offset_dac_fails():
-    with pytest.raises(waves.InputError, match="same result"):
-        trim.trim(FakeChannel(slope=0.0), False)
+    with pytest.raises(waves.InputError, match="no step"):
+        trim.trim(FakeChannel(), False, trim.Codes(19, 7, 0.0, 5000.0))
 
 
 def test_deck_text_follows_the_plan(tmp_path):
@@ -267,31 +258,27 @@ def test_unconnected_sequencer_counts_as_failure():
     assert not trim.Ngspice.FAILURE.search("Reducing trtol to 1 for xspice 'A' devices\n")
 
 
-def test_window_step_scales_the_search_step():
-    print("search step of 1 mV at a gain of 1/200 us")
-    # 1 + 126.5 chips * g over 1 + 16 chips * g, with g * chip = 0.078125
-    expected = (1 + 126.5 * 0.078125) / (1 + 16 * 0.078125)
-    assert trim.window_step(1e-3, 5000.0) == pytest.approx(1e-3 * expected, rel=1e-9)
-    assert expected == pytest.approx(4.8368, rel=1e-4)
-    assert trim.window_step(-2e-3, 5000.0) == pytest.approx(-2e-3 * expected, rel=1e-9)
+def test_output_step_scales_the_input_step():
+    print("input step of 1 mV at a gain of 1/200 us")
+    # 1 + 126.5 chips * g, with g * chip = 0.078125
+    assert trim.output_step(1e-3, 5000.0) == pytest.approx(1e-3 * 10.8828125, rel=1e-9)
+    assert trim.output_step(-2e-3, 5000.0) == pytest.approx(-2e-3 * 10.8828125, rel=1e-9)
 
 
-def test_window_step_grows_with_gain():
+def test_output_step_grows_with_gain():
     print("DAC step at two gains, in both orders")
-    low, high = trim.window_step(1e-3, 4000.0), trim.window_step(1e-3, 6000.0)
-    assert high > low
-    assert trim.window_step(1e-3, 6000.0) > trim.window_step(1e-3, 4000.0)
+    assert trim.output_step(1e-3, 6000.0) > trim.output_step(1e-3, 4000.0)
+    assert trim.output_step(1e-3, 4000.0) < trim.output_step(1e-3, 6000.0)
 
 
-def test_window_step_without_gain_fails():
+def test_output_step_without_gain_fails():
     print("DAC step with no gain")
     with pytest.raises(waves.InputError):
-        trim.window_step(1e-3, 0.0)
+        trim.output_step(1e-3, 0.0)
 
 
 def test_dac_step_and_range_are_reported(capsys):
     print("fake channel: DAC step and range at the window output")
-    _, _, output = run_trim(FakeChannel(), capsys=capsys)
-    values = figures(output)
-    assert values["offset_step_mv"] > 0
+    values = figures(run_trim(FakeChannel(), capsys=capsys))
+    assert values["offset_step_mv"] == pytest.approx(0.4 * 10.8828125, rel=1e-5)
     assert values["offset_range_mv"] == pytest.approx(15.5 * values["offset_step_mv"], rel=1e-4)

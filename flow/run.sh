@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# Hodra sequencer through ORFS
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${1:-$root/build/flow}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+
+# Start from an empty work folder
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+
+# Run the stock flow from the work folder
+# ORFS writes some files to its working directory, so make runs there and never in FLOW_HOME.
+echo "flow: ORFS into $work"
+cd "$work"
+make -f "$FLOW_HOME/Makefile" \
+  DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" \
+  NUM_CORES=2 \
+  finish > "$work/make.log" 2>&1 || { tail -n 40 "$work/make.log"; echo "flow: ORFS failed"; exit 1; }
+
+# Time and measure the routed block
+echo "flow: timing and power of the routed block"
+results=$work/results/sky130hd/hodra_sequencer/base
+reports=$work/reports/sky130hd/hodra_sequencer/base
+SEQ_ROOT=$root SEQ_RESULTS=$results SEQ_REPORTS=$reports \
+  openroad -exit -no_init -threads 2 "$root/flow/report.tcl" > "$work/report.log" 2>&1 ||
+  { tail -n 40 "$work/report.log"; echo "flow: report session failed"; exit 1; }
+echo "flow: done"

@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+# Model parameters from block runs
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
+SCRIPT = "model_params"
+
+GAIN_CODES = 16
+OFFSET_CODES = 32
+BUFFERS = 7
+SWING = 0.05
+NAMES = (["resistance"] + [f"capacitance_{k}" for k in range(GAIN_CODES)] + ["ota_gain"]
+         + [f"offset_{k}" for k in range(OFFSET_CODES)] + ["saturation", "noise_density"])
+FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$", re.M)
+
+
+def includes(header, netlist, root, point=None):
+    """Models and cells, then the measuring point when it differs from the corner's."""
+    lines = [f".include {header}\n", f".include {netlist}\n"]
+    if point:
+        lines += [f".temp {point[0]:g}\n", f".param vdd={point[1]:g}\n"]
+    text = open(header).read() + open(netlist).read()
+    if "sky130_fd_sc_hd" not in text:
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines.append(f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
+    return lines
+
+
+def spiceinit(folder, root):
+    """The sign-off tool's ngspice settings, which a command bench's own runs need too."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset xtrtol=7\n"
+                     f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
+
+
+def code_alters(prefix, width, code, vdd_variable):
+    return "".join(f"alter v{prefix}{bit} dc = {'$' + vdd_variable if (code >> bit) & 1 else 0}\n"
+                   for bit in range(width))
+
+
+def integrator_deck(header, netlist, root, gain_code, point=None):
+    """Input resistance, feedback capacitance at every code and input noise, mixer held straight."""
+    lines = ["Hodra model parameters, integrator\n"] + includes(header, netlist, root, point)
+    lines += [f".include {root}/circuits/hodra_integrator.spice\n",
+              "\n* supply and references\n",
+              "vsupply vdd 0 {vdd}\n",
+              "vvcm vcm_source 0 0.8\n",
+              "rvcm vcm_source vcm 10k\n",
+              "iref vdd ibias 1u\n",
+              "\n* sensor through 1 kOhm a side\n",
+              "vcmin sensor_cm 0 0.7\n",
+              "vdiff inp_source sensor_cm dc 0 ac 1\n",
+              "rinp inp_source inp 1k\n",
+              "rinn sensor_cm inn 1k\n",
+              "\n* spare buffers ahead of the mixer, in the channel's order\n"]
+    lines += [f"xbuffer{k} 0 0 0 vdd vdd spare{k} sky130_fd_sc_hd__buf_2\n" for k in range(BUFFERS)]
+    lines += ["\n* mixer held straight, CMFB held in its sensing phase\n",
+              "xmix inp inn xp xn vdd 0 vdd 0 hodra_mixer\n",
+              "xint xp xn outp outn outp outn vcm ibias 0 0 phi_b 0\n",
+              "+ offset0 offset1 offset2 offset3 offset4 gain0 gain1 gain2 gain3 vdd 0 hodra_integrator\n",
+              "vphib phi_b 0 {vdd}\n",
+              "cloadp outp 0 1p\n",
+              "cloadn outn 0 1p\n",
+              "\n* trim pins, offset at mid code\n"]
+    lines += [f"voffset{bit} offset{bit} 0 {'{vdd}' if bit == 4 else 0}\n" for bit in range(5)]
+    lines += [f"vgain{bit} gain{bit} 0 0\n" for bit in range(4)]
+    lines += ["\n* probes: DC anchors of the open integrator, 1 GH, invisible above 10 Hz\n",
+              "lanchor_p outp xint.vgn 1e9\n",
+              "lanchor_n outn xint.vgp 1e9\n",
+              "bsense sense 0 v = (v(outp) + v(outn))/2 - v(vcm) + v(xint.vbcm)\n",
+              "lsense sense xint.ctl 1e9\n",
+              "\n.control\n",
+              "set num_threads=1\n",
+              "\n* check the operating point\n",
+              "op\n",
+              "let vdd_level = v(vdd)\n",
+              "set vdd_value = \"$&vdd_level\"\n",
+              "let out_cm = (v(outp) + v(outn))/2 - v(vcm)\n",
+              "let out_dm = v(outp) - v(outn)\n",
+              "echo \"operating_cm = $&out_cm\"\n",
+              "echo \"operating_dm = $&out_dm\"\n",
+              "let current_zero = i(vdiff)\n",
+              "set current_zero_value = \"$&current_zero\"\n",
+              "\n* measure one input resistance, mixer included, from a 10 mV step\n",
+              "alter vdiff dc = 0.01\n",
+              "op\n",
+              "let r_input = 0.01/abs(i(vdiff) - $current_zero_value)\n",
+              "set r_value = \"$&r_input\"\n",
+              "echo \"resistance = $r_value\"\n",
+              "alter vdiff dc = 0\n"]
+
+    # Input-referred offset at each DAC code from the anchored operating point
+    for code in range(OFFSET_CODES):
+        lines += [f"\n* offset code {code}\n", code_alters("offset", 5, code, "vdd_value"),
+                  "op\n",
+                  "let offset_dm = v(outp) - v(outn)\n",
+                  "let offset_cm = (v(outp) + v(outn))/2 - v(vcm)\n",
+                  f"echo \"offset_{code} = $&offset_dm\"\n",
+                  f"echo \"offset_cm_{code} = $&offset_cm\"\n"]
+    lines.append(code_alters("offset", 5, 16, "vdd_value"))
+
+    # Feedback capacitance from the 1 kHz gain at each code
+    for code in range(GAIN_CODES):
+        lines += [f"\n* gain code {code}\n", code_alters("gain", 4, code, "vdd_value"),
+                  "ac lin 1 1k 1k\n",
+                  "let c_code = 1/(2*pi*1e3*$r_value*abs(v(outp,outn)))\n",
+                  f"echo \"capacitance_{code} = $&c_code\"\n"]
+
+    # Input noise at the bench's gain code, a spectrum for the datasheet and 10 kHz for the model
+    lines += [f"\n* input noise at gain code {gain_code}\n", code_alters("gain", 4, gain_code, "vdd_value"),
+              "noise v(outp,outn) vdiff dec 10 10 100k 1\n",
+              "setplot previous\n",
+              "let density = inoise_spectrum\n",
+              "set wr_singlescale\n",
+              "set wr_vecnames\n",
+              "wrdata noise_spectrum.txt density\n",
+              "noise v(outp,outn) vdiff lin 1 10k 10k 1\n",
+              "let density = inoise_spectrum\n",
+              "echo \"noise_density = $&density\"\n",
+              "quit\n",
+              ".endc\n",
+              ".end\n"]
+    return "".join(lines)
+
+
+def ota_deck(header, netlist, root, point=None):
+    """Differential DC gain in a 1 TH feedback loop, and the saturated swing open loop."""
+    lines = ["Hodra model parameters, OTA\n"] + includes(header, netlist, root, point)
+    lines += ["\n* supply and bias\n",
+              "vsupply vdd 0 {vdd}\n",
+              "iref vdd ibias 1u\n",
+              "xbias ibias vbt vbp vbpc vbnc vbd vbcm vdd 0 hodra_bias\n",
+              "\n* OTA with the integrator's output load, DC feedback through 1 TH\n",
+              "xdut vgp vgn outp outn ctl foldp foldn vbt vbp vbpc vbnc vdd 0 hodra_ota\n",
+              "cloadp outp 0 1p\n",
+              "cloadn outn 0 1p\n",
+              "lfeedp outp vgn 1e12\n",
+              "lfeedn outn vgp 1e12\n",
+              "vsig sig 0 dc 0 ac 1\n",
+              "esigp sigp 0 sig 0 0.5\n",
+              "esign sign 0 sig 0 -0.5\n",
+              "ccoupp sigp vgp 1\n",
+              "ccoupn sign vgn 1\n",
+              "bcmfb ctl 0 v = v(vbcm) + (v(outp) + v(outn))/2 - 0.8\n",
+              "\n* second OTA, open loop, inputs forced about 0.8 V\n",
+              "xswing swp swn satp satn ctl2 foldp2 foldn2 vbt vbp vbpc vbnc vdd 0 hodra_ota\n",
+              "cswingp satp 0 1p\n",
+              "cswingn satn 0 1p\n",
+              "vswing drive 0 dc 0\n",
+              "bswingp swp 0 v = 0.8 + v(drive)/2\n",
+              "bswingn swn 0 v = 0.8 - v(drive)/2\n",
+              "bcmfb2 ctl2 0 v = v(vbcm) + (v(satp) + v(satn))/2 - 0.8\n",
+              "\n.control\n",
+              "set num_threads=1\n",
+              "op\n",
+              "let out_dm = v(outp) - v(outn)\n",
+              "echo \"operating_dm = $&out_dm\"\n",
+              "ac lin 1 1 1\n",
+              "let gain = abs(v(outp) - v(outn))/abs(v(vgp) - v(vgn))\n",
+              "echo \"ota_gain = $&gain\"\n",
+              f"alter vswing dc = {SWING}\n",
+              "op\n",
+              "let swing = v(satp) - v(satn)\n",
+              "echo \"swing_positive = $&swing\"\n",
+              f"alter vswing dc = {-SWING}\n",
+              "op\n",
+              "let swing = v(satp) - v(satn)\n",
+              "echo \"swing_negative = $&swing\"\n",
+              "quit\n",
+              ".endc\n",
+              ".end\n"]
+    return "".join(lines)
+
+
+def run_deck(folder, name, text):
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    waves.progress(SCRIPT, f"running ngspice on {deck}")
+
+    # Keep stderr apart, because its notes would land inside the printed figures
+    log_path = os.path.join(folder, f"{name}.log")
+    error_path = os.path.join(folder, f"{name}.err")
+    with open(log_path, "w") as log_file, open(error_path, "w") as error_file:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                   stdout=log_file, stderr=error_file)
+        _, status, usage = os.wait4(process.pid, 0)
+    with open(log_path) as handle:
+        log = handle.read()
+    with open(error_path) as handle:
+        errors = handle.read()
+    if os.waitstatus_to_exitcode(status) != 0 or waves.NGSPICE_FAILURE.search(log + errors):
+        raise waves.InputError(f"ngspice failed on {name} (see {log_path} and {error_path})")
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def figures(log, names, source):
+    found = {}
+    for name, text in FIGURE.findall(log):
+        if name in found:
+            raise waves.InputError(f"{source}: {name} printed twice")
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise waves.InputError(f"{source}: {name} = {text} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise waves.InputError(f"{source}: no {', '.join(missing)} printed")
+    for name in names:
+        if not math.isfinite(found[name]):
+            raise waves.InputError(f"{source}: {name} is not finite")
+    return {name: found[name] for name in names}
+
+
+def check_operating_point(values, source):
+    if abs(values.get("operating_cm", 0.0)) > 0.02:
+        raise waves.InputError(f"{source}: output common mode {values['operating_cm']:.4g} V from vcm")
+    if abs(values["operating_dm"]) > 0.005:
+        raise waves.InputError(f"{source}: outputs differ by {values['operating_dm']:.4g} V at the operating point")
+
+
+def check_channel_order(root):
+    """Hold the block deck to the channel's order of drawn instances.
+
+    A mismatch sample draws each device's deviation in netlist order, so the integrator deck puts
+    spare buffers ahead of the mixer and the integrator exactly as the channel does. A change of
+    that order in the channel would give the block runs another sample's offsets.
+    """
+    path = os.path.join(root, "circuits", "hodra_channel.spice")
+    cells = re.findall(r"^x\S+\s.*?(\S+)\s*$", join_continuations(open(path).read()), re.M)
+    expected = ["sky130_fd_sc_hd__buf_2"] * BUFFERS + ["hodra_mixer", "hodra_integrator"]
+    if cells != expected:
+        raise waves.InputError(f"{path}: instances {cells} are not in the order the integrator deck copies "
+                               f"({expected})")
+
+
+def join_continuations(text):
+    return re.sub(r"\n\+", " ", text)
+
+
+def measure(folder, header, netlist, root, gain_code, point=None):
+    """Run the three block decks side by side, check them and return the parameters."""
+    spiceinit(folder, root)
+    check_channel_order(root)
+    decks = {"model_integrator": integrator_deck(header, netlist, root, gain_code, point),
+             "model_ota": ota_deck(header, netlist, root, point)}
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        results = dict(zip(decks, pool.map(lambda item: run_deck(folder, *item), decks.items())))
+    cpu = sum(seconds for _, seconds in results.values())
+
+    # Integrator: resistance, offset and capacitance at every code, noise
+    names = (["operating_cm", "operating_dm", "resistance"] + [f"offset_{k}" for k in range(OFFSET_CODES)]
+             + [f"offset_cm_{k}" for k in range(OFFSET_CODES)] + [f"capacitance_{k}" for k in range(GAIN_CODES)]
+             + ["noise_density"])
+    integrator = figures(results["model_integrator"][0], names, "model_integrator.log")
+    check_operating_point(integrator, "model_integrator")
+    for k in range(OFFSET_CODES):
+        if abs(integrator[f"offset_cm_{k}"]) > 0.02:
+            raise waves.InputError(f"model_integrator: output common mode {integrator[f'offset_cm_{k}']:.4g} V "
+                                   f"from vcm at offset code {k}")
+    levels = [integrator[f"offset_{k}"] for k in range(OFFSET_CODES)]
+    if not (np.all(np.diff(levels) < 0) or np.all(np.diff(levels) > 0)):
+        raise waves.InputError("model_integrator: the offset is not monotonic in the DAC code")
+
+    # OTA: DC gain and the smaller of the two saturated swings
+    ota = figures(results["model_ota"][0], ["operating_dm", "ota_gain", "swing_positive", "swing_negative"],
+                  "model_ota.log")
+    check_operating_point(ota, "model_ota")
+    if ota["swing_positive"] * ota["swing_negative"] >= 0:
+        raise waves.InputError("model_ota: the two forced inputs give outputs of the same sign")
+    saturation = min(abs(ota["swing_positive"]), abs(ota["swing_negative"]))
+
+    params = {"resistance": integrator["resistance"]}
+    params.update({f"capacitance_{k}": integrator[f"capacitance_{k}"] for k in range(GAIN_CODES)})
+    params["ota_gain"] = ota["ota_gain"]
+    params.update({f"offset_{k}": levels[k] for k in range(OFFSET_CODES)})
+    params["saturation"] = saturation
+    params["noise_density"] = integrator["noise_density"]
+    for name in ("resistance", "ota_gain", "saturation", "noise_density"):
+        if params[name] <= 0:
+            raise waves.InputError(f"{name} is not positive ({params[name]})")
+    return params, cpu
+
+
+def write(path, params, source):
+    with open(path, "w") as handle:
+        handle.write(f"# Hodra model parameters, written by scripts/model_params.py from block runs at {source}\n")
+        handle.write("# The noise density is an estimate from .noise with the mixer static.\n")
+        for name in NAMES:
+            handle.write(f"{name} {params[name]:.9g}\n")

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# Two-tone bench on the transistors and the model
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model  # noqa: E402
+import model_params  # noqa: E402
+import tones  # noqa: E402
+import trim  # noqa: E402
+import waves  # noqa: E402
+
+SCRIPT = "tones_bench"
+
+DECK = "benches/tones.sp"
+FIXTURE = "benches/channel_fixture.spice"
+ROLES = {"gain_zero": 2, "gain_dc": 3, "zero": 4, "tones": [5, 6, 7, 8]}
+MODEL_SEED = 1
+
+# The deck's clock crosses half its supply 2.5 ns after each tick starts
+CLOCK_EDGE = 2.5e-9
+
+
+def deck_parameters(text):
+    """Codes and timing of the deck: its .param line, reset release and freeze release."""
+    match = re.search(r"^\.param\s+(.*)$", text, re.M)
+    if not match:
+        raise waves.InputError(f"{DECK}: no .param line with the deck's codes")
+    codes = {}
+    for item in match.group(1).split():
+        name, _, value = item.partition("=")
+        codes[name] = int(value)
+    for name in ("long_pin", "member_code", "offset_code", "gain_code"):
+        if name not in codes:
+            raise waves.InputError(f"{DECK}: no {name} on its .param line")
+    release = re.search(r"^vreset rst_n 0 pwl\(0 0 (\S+)u 0 (\S+)u \{vdd\}\)", text, re.M)
+    freeze = re.search(r"^vfreeze freeze 0 pwl\(0 \{vdd\} (\S+)u \{vdd\} (\S+)u 0\)", text, re.M)
+    clock = re.search(r"^vclk clk_source 0 pulse\(0 \{vdd\} 0 ", open(FIXTURE).read(), re.M)
+    if not (release and freeze and clock):
+        raise waves.InputError(f"{DECK}: the reset, freeze or clock source is not in the form this bench reads")
+    codes["release"] = (float(release.group(1)) + float(release.group(2))) / 2 * 1e-6
+    codes["thaw"] = (float(freeze.group(1)) + float(freeze.group(2))) / 2 * 1e-6
+    return codes
+
+
+def deck_copy(folder, header, netlist, root):
+    """The tones deck with models, cells and the fixture's levels resolved, as signoff would."""
+    text = open(os.path.join(root, DECK)).read()
+    channel = trim.channel_copy(folder, root)
+    fixture = open(os.path.join(root, FIXTURE)).read()
+    fixture = fixture.replace(".include circuits/hodra_integrator.spice",
+                              f".include {root}/circuits/hodra_integrator.spice")
+    fixture = fixture.replace(".include circuits/hodra_channel.spice", f".include {channel}")
+    if f".include {channel}" not in fixture:
+        raise waves.InputError(f"{FIXTURE}: no include of the channel to resolve")
+    include = ".include benches/channel_fixture.spice"
+    if include not in text:
+        raise waves.InputError(f"{DECK}: no include of the fixture")
+    title, body = text.split("\n", 1)
+    body = body.replace(include, "".join(model_params.includes(header, netlist, root)) + fixture)
+    path = os.path.join(folder, "tones.sp")
+    with open(path, "w") as handle:
+        handle.write(title + "\n" + body)
+    return path
+
+
+def run_transistors(folder, deck):
+    waves.progress(SCRIPT, f"running ngspice on {deck}")
+    log_path = os.path.join(folder, "tones.log")
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    with open(log_path) as handle:
+        log = handle.read()
+    if os.waitstatus_to_exitcode(status) != 0 or waves.NGSPICE_FAILURE.search(log):
+        raise waves.InputError(f"ngspice failed on the tones deck (see {log_path})")
+    return usage.ru_utime + usage.ru_stime
+
+
+def model_windows(folder, parameters, record, codes, stop):
+    """Run the model on the deck's own input, clock and pins, without its noise."""
+    time = CLOCK_EDGE + model.STEP * np.arange(int(np.ceil((stop - CLOCK_EDGE) / model.STEP)) + 1)
+    vin = np.interp(time, record.time, record.vin)
+    pins = {"clk": model.clock(time, CLOCK_EDGE),
+            "rst_n": (time >= codes["release"]).astype(int),
+            "long": codes["long_pin"],
+            "member": codes["member_code"],
+            "freeze": (time < codes["thaw"]).astype(int),
+            "offset_code": codes["offset_code"],
+            "gain_code": codes["gain_code"]}
+    stimulus = os.path.join(folder, "model_stimulus.txt")
+    model.write_stimulus(stimulus, time, vin, **pins)
+    return model.run(parameters, stimulus, os.path.join(folder, "model_windows.txt"), MODEL_SEED, False)
+
+
+def model_table(path, record, rows, windows):
+    """Write the model's windows under the transistor record's window numbers, matched by capture time."""
+    lines = ["window vout"]
+    for k in windows:
+        capture = record.capture(k)
+        nearest = int(np.argmin(np.abs(rows["time"] - capture)))
+        if abs(rows["time"][nearest] - capture) > model.TICK / 4:
+            raise waves.InputError(f"the model has no window captured near {capture * 1e6:.2f} us (window {k})")
+        lines.append(f"{k} {rows['vout'][nearest]:.9g}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tones_bench.py", description="Two-tone windows, transistors and model.")
+    parser.parse_args(argv)
+    try:
+        folder, header, netlist = waves.environment()
+        root = os.getcwd()
+        vdd = waves.supply(None)
+        codes = deck_parameters(open(os.path.join(root, DECK)).read())
+        model_params.spiceinit(folder, root)
+        deck = deck_copy(folder, header, netlist, root)
+        model.ensure_built()
+
+        # Run the channel and the block runs side by side
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            channel = pool.submit(run_transistors, folder, deck)
+            blocks = pool.submit(model_params.measure, os.path.join(folder, "blocks"), header, netlist, root,
+                                 codes["gain_code"])
+            cpu = channel.result()
+            parameters, block_cpu = blocks.result()
+        waves.report("cpu_s", cpu)
+        waves.report("model_params_cpu_s", block_cpu)
+        parameter_path = os.path.join(folder, "model_params.txt")
+        model_params.write(parameter_path, parameters, os.environ["SIGNOFF_CORNER"])
+
+        # Model on the same input, then both against the ideal and each other
+        path = os.path.join(folder, "waves.txt")
+        record = waves.Windows(waves.read_table(path), path, vdd)
+        rows = model_windows(folder, parameter_path, record, codes, record.time[-1])
+        table = model_table(os.path.join(folder, "model_tones.txt"), record, rows, ROLES["tones"])
+        tones.measure(argparse.Namespace(waves=path, vdd=str(vdd), model=table, **ROLES))
+    except (waves.InputError, model.ModelError) as error:
+        waves.fail(SCRIPT, str(error))
+
+
+if __name__ == "__main__":
+    main()

@@ -144,3 +144,42 @@ against its 60-minute time-out. The trim bench now simulates its three temperatu
 With some solver settings tried for the time steps, ngspice wrote one instant twice at a breakpoint, and
 the window reader stopped on a time that was not strictly increasing (two-tone deck at tt, schematic).
 The record reader now keeps the last of repeated time points, and time that runs backwards still fails.
+
+## Offset of the channel held in reset
+The model's offset table was first taken from the whole channel held in reset (rst_n low), stepping the
+DAC code inside one transient. At tt this gave 0.076 mV a code, while the integrating windows of the trim
+bench gave 0.38 mV a code and the untrimmed window put the mid-code offset at -0.19 mV against -0.04 mV
+in reset. The reset state is not the state that a window integrates in (the feedback runs through the
+reset switches and the CMFB's control node is precharged), and its response to the DAC is five times
+smaller. Which device causes the difference was not isolated. The block runs now take the offset at every
+code from the integrator's operating point with its DC anchors, as the noise bench does. That gives 0.40
+mV a code and -0.196 mV at mid code at tt, and it predicts the untrimmed window of two mismatch samples
+within 0.1% and 4.4%.
+
+## Mismatch draws follow the netlist
+A mismatch sample draws each device's deviation in the order in which the netlist expands, so a block
+deck with fewer or other devices gets another sample's offsets. The block deck for the offset table
+places seven spare buffer cells ahead of the mixer and the integrator, exactly as the channel does, and
+the parameter script fails if the channel's order of drawn instances changes. The offset it then gave
+for samples 2 and 3 matched the untrimmed windows of the earlier transistor trim (2.46 against 2.46 mV,
+and -1.77 against -1.85 mV at N = 127).
+
+## ngspice notes inside printed figures
+The first block runs sent ngspice's standard output and standard error to one file, and a note about
+gmin stepping from standard error landed in the middle of a printed capacitance. The parameter script
+then found no value for that code. Each run now writes the two streams to separate files, reads figures
+from standard output only and looks for errors in both.
+
+## Icarus counts and task outputs
+Two faults of Icarus 13 stopped the sequencer bench. `$countones` of a 127-bit expression sometimes
+counted a stray bit, differently from run to run of the same image, so the bench's own reference pair
+failed its correlation check in about 7 runs of 20. The bench now counts through a function argument,
+and 40 of 40 repeated runs were stable. A task output bound to an array element indexed by a loop
+variable came back as zeros (one variant crashed vvp), so the bench returns into a plain vector and
+copies it into the array.
+
+## Routing of the sequencer
+The first floorplan (40% utilisation, no padding) routed clean, but detailed routing took 20.6 minutes
+of a 23-minute flow, because 13 met1 shorts stayed for several iterations where three nets of 20 to 39
+loads meet between abutting cells. Two sites of padding in global placement and one in detailed
+placement removed them. Routing is now clean at its fourth iteration, and the flow takes 6 minutes.
