@@ -2,7 +2,6 @@
 # Offset and gain trim of the channel
 
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -53,7 +52,6 @@ class Plan:
     name: str
     temp: float
     windows: list
-    partial: int = 0
     cpu_s: float = field(default=0.0, compare=False)
 
 
@@ -78,10 +76,7 @@ def window_starts(plan):
 
 
 def stop_time(plan):
-    starts = window_starts(plan)
-    if plan.partial:
-        return starts[-2] + 2 * TICK + plan.partial * CHIP + TICK
-    return starts[-1] + TICK
+    return window_starts(plan)[-1] + TICK
 
 
 # Deck text
@@ -247,8 +242,7 @@ class Record:
         self.plan = plan
         self.starts = window_starts(plan)
         self.windows = waves.Windows(table, plan.name, LEVEL_VDD)
-        (self.reset,) = waves.require(table, ["reset"], plan.name)
-        complete = len(plan.windows) - (1 if plan.partial else 0)
+        complete = len(plan.windows)
         if self.windows.count() < complete:
             raise waves.InputError(f"{plan.name}: {self.windows.count()} windows captured, {complete} planned")
 
@@ -267,14 +261,6 @@ class Record:
     def ideal(self, j):
         start = self.windows.capture(j) if j > 0 else self.starts[0]
         return self.windows.span_ideal(start, self.windows.capture(j + 1))
-
-    def chips_after_reset(self, j, chips):
-        ends = waves.crossings(self.windows.time, self.reset, LEVEL_VDD / 2, -1)
-        target = self.starts[j] + 2 * TICK
-        near = ends[np.abs(ends - target) < TICK / 4]
-        if near.size != 1:
-            raise waves.InputError(f"{self.plan.name}: no end of reset near {target * 1e6:.2f} us")
-        return float(np.interp(near[0] + chips * CHIP, self.windows.time, self.windows.vout))
 
     def check_weights(self, j):
         # Start at the previous capture, because the last chip of that window ends a buffer delay

@@ -88,8 +88,7 @@ class FakeChannel:
             held = total + slope * (end - begin) + (self.shift if window.freeze else 0.0)
         last = len(plan.windows)
         vout[time >= starts[last]] = held
-        if not plan.partial:
-            sample[(time >= starts[last]) & (time < starts[last] + TICK / 2)] = 1.8
+        sample[(time >= starts[last]) & (time < starts[last] + TICK / 2)] = 1.8
         table = {"time": time, "vout": vout, "vin": vin, "straight": straight, "cross": cross,
                  "sample": sample, "reset": reset}
         if self.tamper:
@@ -246,10 +245,10 @@ def test_ngspice_failure_stops_the_trim(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     runner = trim.Ngspice(str(tmp_path), str(header), str(netlist), ROOT)
-    plan = trim.Plan("offset_check", 27, [trim.Window(63, True, 1.8, 16, 8, "check")], partial=16)
-    with pytest.raises(waves.InputError, match="ngspice failed on offset_check"):
+    plan = trim.Plan("measure_27c", 27, [trim.Window(63, True, 1.8, 16, 8, "check")])
+    with pytest.raises(waves.InputError, match="ngspice failed on measure_27c"):
         runner(plan)
-    assert (tmp_path / "offset_check.log").exists()
+    assert (tmp_path / "measure_27c.log").exists()
 
 
 def test_unconnected_sequencer_counts_as_failure():
