@@ -352,6 +352,7 @@ simulated.
 | Block runs for the model, one set (tones and trim benches) | | 0.7 to 1.5 min | |
 | Whole `signoff run signoff/hodra.toml` on 8 cores, sharing them with other runs (earlier) | | 414 min (63.7 min wall) | 200 min |
 | Whole `signoff run signoff/hodra.toml` on 8 cores (run above) | | 59 min wall | 200 min |
+| Whole `.ci/run` in a clean clone on 8 cores, every configuration, build and tests included | | 452 min (69 min wall) | |
 
 With its codes from the model, the trim bench no longer simulates the offset search, its check and the
 gain search on the transistors. It measures the untrimmed window and the five points, in three
@@ -359,8 +360,9 @@ transients side by side, after about a minute of block runs. A corner's run took
 the whole run, against 47 to 49 before, and 30 when it ran alone. In the whole run the eleven trim runs
 each start three ngspice processes on 8 cores, and the CPU time of a run grows by about a third under that
 load. A mismatch sample's run did not fall,
-because it never searched the gain and its offset search was short. The CPU time of the whole run was not
-recorded, because the decks' own runs do not report theirs.
+because it never searched the gain and its offset search was short. The clean-clone CI run shared the
+machine with one run of `make model-records` and gave the same figures as the run in Results. Its
+signoff run of `signoff/hodra.toml` took 62 minutes for the rows and 2.6 for the planted faults.
 
 Counted on a 520 us slice of the power deck at tt on the schematic, each clock edge (eight a chip) costs
 16 to 17 steps, four on its 5 ns ramp and twelve to grow back, because ngspice starts at a tenth of the

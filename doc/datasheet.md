@@ -70,7 +70,7 @@ bit 1 is -1 (crossed).
 
 ## Trim procedure
 
-Trim the channel once at 27 C and 1.8 V, with the sequence running on a 256 kHz clock.
+Trim the channel once at 27 C and 1.8 V, with the 256 kHz clock running.
 
 1. Short the input (inp = inn at 0.7 V), set freeze high and long low, and run N = 63 windows. Choose the
    offset code that gives the smallest zero-input window. One code moves the N = 127 window by about 4.4 mV.
