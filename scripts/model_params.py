@@ -53,33 +53,10 @@ def integrator_deck(header, netlist, root, gain_code, point=None):
     """Input resistance, feedback capacitance at every code and input noise, mixer held straight."""
     lines = ["Hodra model parameters, integrator\n"] + includes(header, netlist, root, point)
     lines += [f".include {root}/circuits/hodra_integrator.spice\n",
-              "\n* supply and references\n",
-              "vsupply vdd 0 {vdd}\n",
-              "vvcm vcm_source 0 0.8\n",
-              "rvcm vcm_source vcm 10k\n",
-              "iref vdd ibias 1u\n",
-              "\n* sensor through 1 kOhm a side\n",
-              "vcmin sensor_cm 0 0.7\n",
-              "vdiff inp_source sensor_cm dc 0 ac 1\n",
-              "rinp inp_source inp 1k\n",
-              "rinn sensor_cm inn 1k\n",
               "\n* spare buffers ahead of the mixer, in the channel's order\n"]
     lines += [f"xbuffer{k} 0 0 0 vdd vdd spare{k} sky130_fd_sc_hd__buf_2\n" for k in range(BUFFERS)]
-    lines += ["\n* mixer held straight, CMFB held in its sensing phase\n",
-              "xmix inp inn xp xn vdd 0 vdd 0 hodra_mixer\n",
-              "xint xp xn outp outn outp outn vcm ibias 0 0 phi_b 0\n",
-              "+ offset0 offset1 offset2 offset3 offset4 gain0 gain1 gain2 gain3 vdd 0 hodra_integrator\n",
-              "vphib phi_b 0 {vdd}\n",
-              "cloadp outp 0 1p\n",
-              "cloadn outn 0 1p\n",
-              "\n* trim pins, offset at mid code\n"]
-    lines += [f"voffset{bit} offset{bit} 0 {'{vdd}' if bit == 4 else 0}\n" for bit in range(5)]
-    lines += [f"vgain{bit} gain{bit} 0 0\n" for bit in range(4)]
-    lines += ["\n* probes: DC anchors of the open integrator, 1 GH, invisible above 10 Hz\n",
-              "lanchor_p outp xint.vgn 1e9\n",
-              "lanchor_n outn xint.vgp 1e9\n",
-              "bsense sense 0 v = (v(outp) + v(outn))/2 - v(vcm) + v(xint.vbcm)\n",
-              "lsense sense xint.ctl 1e9\n",
+    lines += ["\n* the noise bench's integrator, mixer and probes\n",
+              f".include {root}/benches/integrator_fixture.spice\n",
               "\n.control\n",
               "set num_threads=1\n",
               "\n* check the operating point\n",
@@ -102,13 +79,13 @@ def integrator_deck(header, netlist, root, gain_code, point=None):
 
     # Input-referred offset at each DAC code from the anchored operating point
     for code in range(OFFSET_CODES):
-        lines += [f"\n* offset code {code}\n", code_alters("offset", 5, code, "vdd_value"),
+        lines += [f"\n* offset code {code}\n", code_alters("off", 5, code, "vdd_value"),
                   "op\n",
                   "let offset_dm = v(outp) - v(outn)\n",
                   "let offset_cm = (v(outp) + v(outn))/2 - v(vcm)\n",
                   f"echo \"offset_{code} = $&offset_dm\"\n",
                   f"echo \"offset_cm_{code} = $&offset_cm\"\n"]
-    lines.append(code_alters("offset", 5, 16, "vdd_value"))
+    lines.append(code_alters("off", 5, 16, "vdd_value"))
 
     # Feedback capacitance from the 1 kHz gain at each code
     for code in range(GAIN_CODES):
@@ -137,22 +114,8 @@ def integrator_deck(header, netlist, root, gain_code, point=None):
 def ota_deck(header, netlist, root, point=None):
     """Differential DC gain in a 1 TH feedback loop, and the saturated swing open loop."""
     lines = ["Hodra model parameters, OTA\n"] + includes(header, netlist, root, point)
-    lines += ["\n* supply and bias\n",
-              "vsupply vdd 0 {vdd}\n",
-              "iref vdd ibias 1u\n",
-              "xbias ibias vbt vbp vbpc vbnc vbd vbcm vdd 0 hodra_bias\n",
-              "\n* OTA with the integrator's output load, DC feedback through 1 TH\n",
-              "xdut vgp vgn outp outn ctl foldp foldn vbt vbp vbpc vbnc vdd 0 hodra_ota\n",
-              "cloadp outp 0 1p\n",
-              "cloadn outn 0 1p\n",
-              "lfeedp outp vgn 1e12\n",
-              "lfeedn outn vgp 1e12\n",
-              "vsig sig 0 dc 0 ac 1\n",
-              "esigp sigp 0 sig 0 0.5\n",
-              "esign sign 0 sig 0 -0.5\n",
-              "ccoupp sigp vgp 1\n",
-              "ccoupn sign vgn 1\n",
-              "bcmfb ctl 0 v = v(vbcm) + (v(outp) + v(outn))/2 - 0.8\n",
+    lines += ["\n* the OTA gain bench's bias, OTA and probes\n",
+              f".include {root}/benches/ota_fixture.spice\n",
               "\n* second OTA, open loop, inputs forced about 0.8 V\n",
               "xswing swp swn satp satn ctl2 foldp2 foldn2 vbt vbp vbpc vbnc vdd 0 hodra_ota\n",
               "cswingp satp 0 1p\n",
@@ -184,10 +147,14 @@ def ota_deck(header, netlist, root, point=None):
 
 
 def run_deck(folder, name, text):
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
-    waves.progress(SCRIPT, f"running ngspice on {deck}")
+    return run_ngspice(folder, name)
+
+
+def run_ngspice(folder, name):
+    """Run NAME.sp in folder and return its standard output and the CPU seconds it took."""
+    waves.progress(SCRIPT, f"running ngspice on {os.path.join(folder, name)}.sp")
 
     # Keep stderr apart, because its notes would land inside the printed figures
     log_path = os.path.join(folder, f"{name}.log")

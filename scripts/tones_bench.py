@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -71,20 +70,6 @@ def deck_copy(folder, header, netlist, root):
     return path
 
 
-def run_transistors(folder, deck):
-    waves.progress(SCRIPT, f"running ngspice on {deck}")
-    log_path = os.path.join(folder, "tones.log")
-    with open(log_path, "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
-                                   stdout=log_file, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    with open(log_path) as handle:
-        log = handle.read()
-    if os.waitstatus_to_exitcode(status) != 0 or waves.NGSPICE_FAILURE.search(log):
-        raise waves.InputError(f"ngspice failed on the tones deck (see {log_path})")
-    return usage.ru_utime + usage.ru_stime
-
-
 def model_windows(folder, parameters, record, codes, stop):
     """Run the model on the deck's own input, clock and pins, without its noise."""
     time = CLOCK_EDGE + model.STEP * np.arange(int(np.ceil((stop - CLOCK_EDGE) / model.STEP)) + 1)
@@ -129,10 +114,10 @@ def main(argv=None):
 
         # Run the channel and the block runs side by side
         with ThreadPoolExecutor(max_workers=2) as pool:
-            channel = pool.submit(run_transistors, folder, deck)
+            channel = pool.submit(model_params.run_ngspice, folder, os.path.splitext(os.path.basename(deck))[0])
             blocks = pool.submit(model_params.measure, os.path.join(folder, "blocks"), header, netlist, root,
                                  codes["gain_code"])
-            cpu = channel.result()
+            _, cpu = channel.result()
             parameters, block_cpu = blocks.result()
         waves.report("cpu_s", cpu)
         waves.report("model_params_cpu_s", block_cpu)

@@ -2,7 +2,6 @@
 # Offset and gain trim of the channel
 
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -206,28 +205,12 @@ class Ngspice:
         self.netlist = netlist
         self.root = root
         self.channel = channel_copy(folder, root)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset xtrtol=7\n"
-                         f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
+        model_params.spiceinit(folder, root)
 
     def __call__(self, plan):
-        deck = os.path.join(self.folder, f"{plan.name}.sp")
-        with open(deck, "w") as handle:
+        with open(os.path.join(self.folder, f"{plan.name}.sp"), "w") as handle:
             handle.write(deck_text(plan, self.header, self.netlist, self.root, self.channel))
-        waves.progress(SCRIPT, f"running ngspice on {deck}")
-        log_path = os.path.join(self.folder, f"{plan.name}.log")
-
-        # Take the CPU time of this child alone, because plans run side by side
-        with open(log_path, "w") as log_file:
-            process = subprocess.Popen(["ngspice", "-b", f"{plan.name}.sp"], cwd=self.folder,
-                                       stdout=log_file, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        plan.cpu_s = usage.ru_utime + usage.ru_stime
-        with open(log_path) as handle:
-            log = handle.read()
-        if process.returncode != 0 or self.FAILURE.search(log):
-            raise waves.InputError(f"ngspice failed on {plan.name} (see {plan.name}.log)")
+        _, plan.cpu_s = model_params.run_ngspice(self.folder, plan.name)
         path = os.path.join(self.folder, f"{plan.name}.txt")
         table = waves.read_table(path)
         waves.require(table, ["time", "vout", "vin", "straight", "cross", "strobe", "reset"], path)

@@ -88,10 +88,12 @@ mV. The gain stretch row (+-3%) is missed at every corner, because the input res
 coefficient alone moves the gain from -5.8% to +2.9% about its value at 27 C (finding R3).
 
 The planted faults each fail their row: the tail mirror set ten times too high fails the power row, the
-input resistor segments drawn at twice their length fail the noise row (787 nV/rtHz at fast), the
+input resistor segments drawn at twice their length fail the noise row (787 nV/rtHz at fast in `signoff
+sim` of the noise bench on a patched copy, cells extracted), the
 degree-7 register tapped from the wrong end fails the sequencer bench, and the OTA's pair well left
 untied fails LVS in `signoff/ota.toml`. With the doubled resistors, the model's trim task at tt finds
-the gain 37.5% low even at gain code 0, where the intact channel lands 1.6% high at code 6.
+the gain 37.5% low even at gain code 0, where the intact channel lands 1.6% high at code 6 (records bench
+at tt on the same patched copy, model from its block runs).
 
 ## Real-number model
 
@@ -118,8 +120,9 @@ header and netlist that signoff hands them (`scripts/model_params.py`):
 
 A mismatch sample draws each device's deviation in netlist order, so the integrator deck places seven
 spare buffer cells ahead of the mixer and the integrator, as the channel does, and the script fails if
-the channel's order ever changes. The model then reproduced the untrimmed window of two samples within
-0.1% and 4.4%. Benches share no results and write no cache: the tones bench runs its block decks beside
+the channel's order ever changes. In the whole run of Results, the block runs' offset at mid code, carried
+through the model's equation to an N = 127 window, predicted the transistors' untrimmed window within 0.14
+mV at every corner and in every one of the eight samples (worst sample 6: 5.13 against 4.99 mV). Benches share no results and write no cache: the tones bench runs its block decks beside
 its own transient, and the trim bench runs them at 27 C and 1.8 V for the production trim.
 
 The tones bench runs the model on the transistor deck's own recorded input, clock, reset and pins, without

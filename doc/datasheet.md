@@ -73,7 +73,8 @@ bit 1 is -1 (crossed).
 Trim the channel once at 27 C and 1.8 V, with the 256 kHz clock running.
 
 1. Short the input (inp = inn at 0.7 V), set freeze high and long low, and run N = 63 windows. Choose the
-   offset code that gives the smallest zero-input window. One code moves the N = 127 window by about 4.4 mV.
+   offset code that gives the smallest zero-input window. One code moves the N = 127 window by about 4.4 mV
+   (trim bench at tt in the whole run below, transistors).
 2. Keep that offset code. At each gain code, take a window at 20 mV differential DC and one at zero
    input, and take the gain from their difference, so that the offset does not enter it. Choose the code
    whose gain lies nearest 1.0145 times 1/(200 us), because the input resistors' temperature coefficient
@@ -133,8 +134,8 @@ gain within +-3% over temperature. The trim therefore aims 1.45% above nominal t
 
 ## Mismatch
 
-Eight fixed-seed mismatch samples at tt were trimmed like a corner, each with its codes from the model of
-that sample. The offset after trim stays within 3.68 mV at every one of the five points of every sample.
+Eight fixed-seed mismatch samples at tt were trimmed like a corner in the whole run, each with its codes
+from the model of that sample, and measured on the transistors with the drawn cells extracted. The offset after trim stays within 3.68 mV at every one of the five points of every sample.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -170,7 +171,7 @@ estimated noise. The transistors' nonlinearity is judged by the two-tone row.
 
 The sequencer's self-checking bench checks every member of both families against reference registers of
 its own (period, three-valued cross-correlation of every pair, balance, strobes, pin changes within a
-window) and found 0 failures over 194 members. Its reset test found no unknown output after reset. The
+window) and found 0 failures over 194 members in the whole run. Its reset test found no unknown output after reset. The
 stock ORFS flow on sky130hd at a 3906.25 ns clock, timed at the slow and fast corners with a 5% derate,
 gives 1170 ns of setup slack and 0.244 ns of hold slack with no routing or antenna violation, in 506 cells
 and 4150 um2 of cell area.

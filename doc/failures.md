@@ -147,14 +147,14 @@ The record reader now keeps the last of repeated time points, and time that runs
 
 ## Offset of the channel held in reset
 The model's offset table was first taken from the whole channel held in reset (rst_n low), stepping the
-DAC code inside one transient. At tt this gave 0.076 mV a code, while the integrating windows of the trim
+DAC code inside one transient. At tt (`signoff sim`, cells extracted) this gave 0.076 mV a code, while the integrating windows of the trim
 bench gave 0.38 mV a code and the untrimmed window put the mid-code offset at -0.19 mV against -0.04 mV
 in reset. The reset state is not the state that a window integrates in (the feedback runs through the
 reset switches and the CMFB's control node is precharged), and its response to the DAC is five times
 smaller. Which device causes the difference was not isolated. The block runs now take the offset at every
 code from the integrator's operating point with its DC anchors, as the noise bench does. That gives 0.40
-mV a code and -0.196 mV at mid code at tt, and it predicts the untrimmed window of two mismatch samples
-within 0.1% and 4.4%.
+mV a code and -0.196 mV at mid code at tt. In the whole sign-off run it predicts the transistors'
+untrimmed N = 127 window within 0.14 mV at every corner and sample.
 
 ## Mismatch draws follow the netlist
 A mismatch sample draws each device's deviation in the order in which the netlist expands, so a block
@@ -183,3 +183,10 @@ The first floorplan (40% utilisation, no padding) routed clean, but detailed rou
 of a 23-minute flow, because 13 met1 shorts stayed for several iterations where three nets of 20 to 39
 loads meet between abutting cells. Two sites of padding in global placement and one in detailed
 placement removed them. Routing is now clean at its fourth iteration, and the flow takes 6 minutes.
+
+## Noise plot names in ngspice
+The block deck first selected its noise spectrum with `setplot noise1`, which failed: ngspice numbers
+every plot of a session with one counter, so after two operating points and sixteen AC runs the spectrum
+was noise17. A single-frequency noise run also gives a scalar that cannot be indexed. The deck now takes
+`setplot previous` after the swept run, whose integrated plot is the current one, and reads the
+single-frequency density as it is.
