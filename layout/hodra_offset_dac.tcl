@@ -53,8 +53,12 @@ proc strap {track x y} {
     global tracky trackx
     set ty $tracky($track)
     rect metal1 [expr {$x - 0.13}] [expr {min($y, $ty - 0.17)}] [expr {$x + 0.13}] [expr {max($y, $ty + 0.17)}]
-    rect via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
+    via1 $x $ty
     lappend trackx($track) $x
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {track x} {
@@ -95,10 +99,10 @@ load $top
 snap internal
 
 # lay out the unit array
-# Eight rows of two-unit islands, each island sharing its middle vdd stripe, with the drains on
-# the outer stripes. The pattern is symmetric about the array's centre, so every bit's units
-# share one centroid. Bit 0 sits next to the centre opposite an inner dummy (d), and every row
-# ends in a dummy unit, with a row of dummies above and below.
+# Eight rows, listed from the bottom, of two-unit islands that share their middle vdd stripe and
+# have their drains on the outer stripes. The pattern is symmetric about the array's centre, so
+# every bit's units share one centroid. Bit 0 sits next to the centre opposite an inner dummy (d),
+# and every row ends in a dummy unit, with a row of dummies above and below.
 set units {
     {4 4 4 4}
     {3 4 4 3}
@@ -112,12 +116,13 @@ set units {
 set rows [concat {{d d d d}} $units {{d d d d}}]
 set row_pitch 4.6
 set centre_gap 0.8
+
+# space the islands and end dummies 2 um apart, room for two straps, and the ring 1.1 um out
 set island 21.435
 set end 54.16
 set edge 65.6
 
 # draw every row, the dummies tied to vdd at gate and drain
-set trunk_x {cell0 0 cell1 -2.2 cell2 2.2 cell3 -3.2 cell4 3.2 vbd 4.2}
 for {set r 0} {$r < [llength $rows]} {incr r} {
     set y [expr {$r * $row_pitch + ($r >= [llength $rows] / 2 ? $centre_gap : 0)}]
     set slots [lindex $rows $r]
@@ -133,7 +138,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         incr index
     }
 
-    # end dummies
+    # place the end dummies
     foreach x [list -$end $end] {
         set unit [device pfet_01v8_lvt 1 20 1 top $x $y]
         set stripes [dict get $unit stripes]
@@ -143,7 +148,7 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
         }
     }
 
-    # islands, drains on the outer stripes
+    # place the islands and join each unit's gate to the vbd track
     foreach x [list -$island $island] pair [list [lrange $slots 0 1] [lrange $slots 2 3]] {
         set unit [device pfet_01v8_lvt 1 20 2 top $x $y]
         lassign [dict get $unit stripes] left middle right
@@ -159,15 +164,15 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
                 set tracky($r.vbd) [dict get $unit gate]
                 rect metal1 [expr {$finger - 0.3}] [expr {$tracky($r.vbd) - 0.18}] \
                     [expr {$finger + 0.3}] [expr {$tracky($r.vbd) + 0.18}]
-                rect via1 [expr {$finger - 0.13}] [expr {$tracky($r.vbd) - 0.13}] \
-                    [expr {$finger + 0.13}] [expr {$tracky($r.vbd) + 0.13}]
+                via1 $finger $tracky($r.vbd)
                 lappend trackx($r.vbd) $finger
             }
         }
     }
-    lappend trackx($r.vdd) -$edge $edge
-    rect via1 [expr {-$edge - 0.13}] [expr {$tracky($r.vdd) - 0.13}] [expr {-$edge + 0.13}] [expr {$tracky($r.vdd) + 0.13}]
-    rect via1 [expr {$edge - 0.13}] [expr {$tracky($r.vdd) - 0.13}] [expr {$edge + 0.13}] [expr {$tracky($r.vdd) + 0.13}]
+    foreach x [list -$edge $edge] {
+        via1 $x $tracky($r.vdd)
+        lappend trackx($r.vdd) $x
+    }
 }
 
 # tap the array's well with a ring of ntap bars and one bar across the centre
@@ -242,7 +247,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     strap code.offsetb$bit $riser $tracky(gate.offsetb$bit)
 }
 
-# well and taps of the steering pairs and inverters
+# tap the well of the steering pairs and inverters, and the inverters' substrate
 # The ntap bar joins the array's ring, so it carries vdd down to the inverters.
 set x_tap -10.8
 tap_bar n [expr {$x_tap - 0.21}] [expr {$tracky(code.vdd) - 0.21}] [expr {$x_tap + 0.21}] $ring_bottom
@@ -253,6 +258,8 @@ tap_bar p 1.0 [expr {$tracky(code.vss) - 0.21}] 10.8 [expr {$tracky(code.vss) + 
 strap code.vss 10.6 $tracky(code.vss)
 
 # run the cell and bias trunks on met3
+# The trunks stay 1 um from the drain straps beside the axis, so no via2 lands on a via1.
+set trunk_x {cell0 0 cell1 -2.2 cell2 2.2 cell3 -3.2 cell4 3.2 vbd 4.2}
 set top_row [expr {[llength $rows] - 1}]
 foreach {net x} $trunk_x {
     set ys {}
