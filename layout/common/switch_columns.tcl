@@ -66,6 +66,7 @@ proc strap {track x y} {
 load $top
 
 # generate the devices
+# An empty spec leaves its half of the column bare, as for an NMOS with no PMOS partner.
 set column 0
 set ptop -100000
 set pbottom 100000
@@ -75,13 +76,20 @@ set slots {}
 foreach {slot pspec nspec} $columns {
     lappend slots $slot
     set side [expr {$slot > 0 ? 1 : -1}]
-    set pdevice($slot) [device {*}[lrange $pspec 0 2] $side]
-    set ndevice($slot) [device {*}[lrange $nspec 0 2] $side]
-    set column [expr {max($column, [dict get $pdevice($slot) width], [dict get $ndevice($slot) width])}]
-    set ptop [expr {max($ptop, [dict get $pdevice($slot) top])}]
-    set pbottom [expr {min($pbottom, [dict get $pdevice($slot) bottom])}]
-    set ntop [expr {max($ntop, [dict get $ndevice($slot) top])}]
-    set nbottom [expr {min($nbottom, [dict get $ndevice($slot) bottom])}]
+    set pdevice($slot) {}
+    set ndevice($slot) {}
+    if {[llength $pspec]} {
+        set pdevice($slot) [device {*}[lrange $pspec 0 2] $side]
+        set column [expr {max($column, [dict get $pdevice($slot) width])}]
+        set ptop [expr {max($ptop, [dict get $pdevice($slot) top])}]
+        set pbottom [expr {min($pbottom, [dict get $pdevice($slot) bottom])}]
+    }
+    if {[llength $nspec]} {
+        set ndevice($slot) [device {*}[lrange $nspec 0 2] $side]
+        set column [expr {max($column, [dict get $ndevice($slot) width])}]
+        set ntop [expr {max($ntop, [dict get $ndevice($slot) top])}]
+        set nbottom [expr {min($nbottom, [dict get $ndevice($slot) bottom])}]
+    }
 }
 set column [expr {$column + 20}]
 
@@ -112,6 +120,9 @@ rect nwell $pleft $pbottom $pright $ptop
 foreach {slot pspec nspec} $columns {
     set x [expr {round($slot * $column)}]
     foreach {device y spec prefix} [list $pdevice($slot) 0 $pspec p $ndevice($slot) $yn $nspec n] {
+        if {![llength $spec]} {
+            continue
+        }
         box values 0 0 0 0
         getcell [dict get $device cell] child 0 0 parent $x $y
         set mid [expr {$y + [dict get $device middle]}]
