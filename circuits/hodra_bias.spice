@@ -17,19 +17,24 @@ xdt vbt vbt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40
 * source bias, 1/4 of an output branch
 * The cascode gives the mirror the drain voltage of the OTA's own sources.
 xmp vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=3 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xdp dp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xdpk vbp vbpc dp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xdp dp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xdpk vbp vbpc dp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=4.4 as=4.4 pd=31 ps=31
 
 * pmos cascode bias
-* Strong inversion at W/L = 0.17 puts vbpc about 0.35 V below a cascode's own gate voltage,
-* which is the Vsd the pmos sources need.
+* A cascode replica on a narrow source replica. The replica's Vsd tracks a source's Vdsat over
+* temperature, so srcp and srcn sit 30 to 60 mV above the sources' Vdsat at 1.62 V.
 xmpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=3 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xdpc vbpc vbpc pcas vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=4.4 as=4.4 pd=31 ps=31
+xdps pcas vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=4 ad=0.49 as=0.49 pd=4.3 ps=4.3
 
 * nmos cascode bias
-* W/L = 0.056 sets the folding nodes about 80 mV above the sinks' Vdsat.
-xsnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.7 ps=1.7
+* A cascode replica at the cascodes' current density on a sink replica at about 0.9 of the
+* sinks' width per unit of current. The replica's gate sits at vbnc, so it runs in triode with
+* a Vds that follows the sinks' Vdsat over temperature and keeps the folding nodes 35 to 60 mV
+* above it.
+xsnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xdnc vbnc vbnc ncas vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=4.4 as=4.4 pd=31 ps=31
+xdns ncas vbnc vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=20 ad=0.73 as=0.73 pd=5.6 ps=5.6
 
 * dac bias, 31 units at two thirds of ibias
 * The diode's copies share one draw, which only scales every step alike, and the trim measures
@@ -43,11 +48,11 @@ xdd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=31 ad=0.29 as=0.29 pd
 * ctl equals vbcm when the output common mode sits at vcm. Its pmos cascode matches the drain
 * voltage of the OTA's sources.
 xrt rsrc vbt vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=4.4 as=4.4 pd=30.6 ps=30.6
-xrp rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xrk vbcm vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=2 ad=3.6 as=3.6 pd=26 ps=26
+xrp rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xrk vbcm vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=4 ad=10.9 as=10.9 pd=76 ps=76
 xrd vbcm vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xrc vbcm vbnc rfold vss sky130_fd_pr__nfet_01v8 w=13 l=2 ad=1.9 as=1.9 pd=14 ps=14
-xrs rfold vbcm rsink vss sky130_fd_pr__nfet_01v8 w=12 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xrss rsink vbcm vss vss sky130_fd_pr__nfet_01v8 w=12 l=20 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xrc vbcm vbnc rfold vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=11.6 as=11.6 pd=81 ps=81
+xrs rfold vbcm rsink vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22.5 ps=22.5
+xrss rsink vbcm vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22.5 ps=22.5
 
 .ends hodra_bias
