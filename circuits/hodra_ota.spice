@@ -15,19 +15,26 @@ xin1 foldp vgp tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=2 ad=73 as=73 pd=50
 xin2 foldn vgn tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=2 ad=73 as=73 pd=504 ps=504
 
 * folding sinks
-* Each sink is two 86/20 devices in series, an effective L of 40 um, which halves the flicker
-* and thermal current noise of a single L = 20 um device. The kit's models stop at L = 20 um.
-* The width, 1.8 times the first cut's, holds Vdsat near 0.245 V at ss, 125 C, so outn at
-* 0.4 V leaves room for the cascode. Every 86/20 device is two 43/20 fingers, drawn
-* interdigitated with the other side's, and each finger is its own instance.
-xsink1a foldp ctl sinkp vss sky130_fd_pr__nfet_01v8 w=43 l=20 ad=6.2 as=6.2 pd=44 ps=44
-xsink1b foldp ctl sinkp vss sky130_fd_pr__nfet_01v8 w=43 l=20 ad=6.2 as=6.2 pd=44 ps=44
-xsink1sa sinkp ctl vss vss sky130_fd_pr__nfet_01v8 w=43 l=20 ad=6.2 as=6.2 pd=44 ps=44
-xsink1sb sinkp ctl vss vss sky130_fd_pr__nfet_01v8 w=43 l=20 ad=6.2 as=6.2 pd=44 ps=44
-xsink2a foldn ctl sinkn vss sky130_fd_pr__nfet_01v8 w=43 l=20 ad=6.2 as=6.2 pd=44 ps=44
-xsink2b foldn ctl sinkn vss sky130_fd_pr__nfet_01v8 w=43 l=20 ad=6.2 as=6.2 pd=44 ps=44
-xsink2sa sinkn ctl vss vss sky130_fd_pr__nfet_01v8 w=43 l=20 ad=6.2 as=6.2 pd=44 ps=44
-xsink2sb sinkn ctl vss vss sky130_fd_pr__nfet_01v8 w=43 l=20 ad=6.2 as=6.2 pd=44 ps=44
+* Each sink is four stacks of two 21.5/20 devices in series, an effective L of 40 um, which
+* halves the flicker and thermal current noise of a single L = 20 um device. The kit's models
+* stop at L = 20 um. The width, 1.8 times the first cut's, holds Vdsat near 0.245 V at ss,
+* 125 C, so outn at 0.4 V leaves room for the cascode. Every finger is its own instance.
+xsink11 foldp ctl sinkp1 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink1s1 sinkp1 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink12 foldp ctl sinkp2 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink1s2 sinkp2 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink13 foldp ctl sinkp3 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink1s3 sinkp3 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink14 foldp ctl sinkp4 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink1s4 sinkp4 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink21 foldn ctl sinkn1 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink2s1 sinkn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink22 foldn ctl sinkn2 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink2s2 sinkn2 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink23 foldn ctl sinkn3 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink2s3 sinkn3 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink24 foldn ctl sinkn4 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+xsink2s4 sinkn4 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
 
 * nmos cascodes
 * L = 4 um for output resistance near the edge of saturation, wide to stay in weak inversion.

@@ -57,13 +57,27 @@ proc gate_y {kind y w} {
     return [expr {$y + $w / 2.0 + ([string match pfet* $kind] ? 0.32 : 0.275)}]
 }
 
-# join every top gate contact with a met1 bar
-proc gate_bar {kind x y w l nf {extra 0.4}} {
+# join the top gate contacts of fingers first to last with a met1 bar
+proc gate_bar {kind x y w l nf {extra 0.4} {first 0} {last -1}} {
+    if {$last < 0} {
+        set last [expr {$nf - 1}]
+    }
     set gy [gate_y $kind $y $w]
-    set x1 [expr {[finger $x $nf $l 0] - $l / 2.0 + 0.02}]
-    set x2 [expr {[finger $x $nf $l [expr {$nf - 1}]] + $l / 2.0 - 0.02}]
+    set x1 [expr {[finger $x $nf $l $first] - $l / 2.0 + 0.02}]
+    set x2 [expr {[finger $x $nf $l $last] + $l / 2.0 - 0.02}]
     rect metal1 $x1 [expr {$gy - 0.1}] $x2 [expr {$gy + $extra}]
     return $gy
+}
+
+# tie the end fingers' gates to their outer stripes, which carry the rail
+proc tie_dummies {kind x y w l nf} {
+    set gy [gate_y $kind $y $w]
+    set top_edge [expr {$y + $w / 2.0}]
+    set pitch [expr {$l + 0.29}]
+    set left [stripe $x $nf $l 0]
+    set right [stripe $x $nf $l $nf]
+    rect metal1 [expr {$left - 0.115}] [expr {$top_edge - 0.5}] [expr {$left + $pitch - 0.64}] [expr {$gy + 0.115}]
+    rect metal1 [expr {$right - $pitch + 0.64}] [expr {$top_edge - 0.5}] [expr {$right + 0.115}] [expr {$gy + 0.115}]
 }
 
 # draw a tap ring with the PDK's guard ring procedure, contacts centred on the box
@@ -168,18 +182,20 @@ tap_ring nwell -13 $pair_bottom 13 $pair_top
 rect nwell -13.5 [expr {$pair_bottom - 0.5}] 13.5 [expr {$pair_top + 0.5}]
 
 # place the tail, pmos cascodes and pmos sources
-set y_a 139
-set y_b 153
+set y_a 145
+set y_b 166
+set x_cp 20
+set cp_w 30
 device pfet_01v8 0 $y_a 20 1 12
-device pfet_01v8_lvt -14 $y_a 20 2 2
-device pfet_01v8_lvt 14 $y_a 20 2 2
-device pfet_01v8_lvt 0 $y_b 2 4 8
+device pfet_01v8_lvt -$x_cp $y_a $cp_w 4 4
+device pfet_01v8_lvt $x_cp $y_a $cp_w 4 4
+device pfet_01v8_lvt 0 $y_b 4 4 10
 
 # wire the tail, whose stripes alternate tail and vdd
 set y_tailbus [expr {$y_a - 6}]
 set y_vddbus [expr {$y_a + 6}]
 bus $y_tailbus [expr {-$x_tail - 0.5}] [expr {$x_tail + 0.5}]
-bus $y_vddbus -19.3 19.3
+bus $y_vddbus -31.3 31.3
 via2 -$x_tail $y_tailbus
 via2 $x_tail $y_tailbus
 for {set j 0} {$j <= 12} {incr j} {
@@ -187,98 +203,133 @@ for {set j 0} {$j <= 12} {incr j} {
 }
 set gy [gate_bar pfet 0 $y_a 20 1 12]
 
-# wire the pmos cascodes, drains in the middle stripe
+# wire the pmos cascodes, stripes src out src out src
 set y_srcbus [expr {$y_a + 2}]
 set y_outbus [expr {$y_a - 2}]
 foreach {sign} {-1 1} {
-    set xc [expr {14 * $sign}]
-    bus $y_srcbus $xc [expr {($x_src + 0.5) * $sign}]
-    bus $y_outbus $xc [expr {($x_out + 0.5) * $sign}]
-    bus $y_srcbus [expr {$xc - 2.5}] [expr {$xc + 2.5}]
-    via1 [expr {$xc - 2.29}] $y_srcbus
-    via1 [expr {$xc + 2.29}] $y_srcbus
-    via1 $xc $y_outbus
+    set xc [expr {$x_cp * $sign}]
+    bus $y_srcbus [expr {$xc - 9}] [expr {$xc + 9}]
+    bus $y_outbus [expr {$xc - 5}] [expr {$xc + 5}]
+    foreach j {0 2 4} {
+        via1 [stripe $xc 4 4 $j] $y_srcbus
+    }
+    foreach j {1 3} {
+        via1 [stripe $xc 4 4 $j] $y_outbus
+    }
     via2 [expr {$x_src * $sign}] $y_srcbus
+    bus $y_outbus [expr {$xc + 4 * $sign}] [expr {($x_out + 0.5) * $sign}]
     via2 [expr {$x_out * $sign}] $y_outbus
-    set gy [gate_bar pfet $xc $y_a 20 2 2 1.5]
+    set gy [gate_bar pfet $xc $y_a $cp_w 4 4 1.5]
     via1 $xc [expr {$gy + 1.2}]
 }
-bus [expr {$gy + 1.2}] -14 14 0.36
+bus [expr {$gy + 1.2}] -$x_cp $x_cp 0.36
 
-# wire the pmos sources, stripes srcn vdd srcp vdd srcn vdd srcp vdd srcn
-# The row is only 2 um wide, so its three buses are narrow.
-set y_srcn [expr {$y_b + 0.6}]
-set y_srcp [expr {$y_b - 0.6}]
-bus $y_srcn [expr {-$x_src - 0.5}] 17.4 0.36
-bus $y_b -19.3 19.3 0.36
-bus $y_srcp -8.8 [expr {$x_src + 0.5}] 0.36
+# wire the pmos sources between end dummies, stripes vdd vdd srcn vdd srcp vdd srcp vdd srcn vdd vdd
+set y_srcn [expr {$y_b + 1.2}]
+set y_srcp [expr {$y_b - 1.2}]
+bus $y_srcn [expr {-$x_src - 0.5}] 13.2 0.5
+bus $y_b -31.3 31.3 0.5
+bus $y_srcp -4.6 [expr {$x_src + 0.5}] 0.5
 via2 -$x_src $y_srcn
 via2 $x_src $y_srcp
-foreach j {0 1 2 3 4 5 6 7 8} net {srcn vdd srcp vdd srcn vdd srcp vdd srcn} {
+foreach j {0 1 2 3 4 5 6 7 8 9 10} net {vdd vdd srcn vdd srcp vdd srcp vdd srcn vdd vdd} {
     set y [dict get [list srcn $y_srcn vdd $y_b srcp $y_srcp] $net]
-    via1 [stripe 0 8 4 $j] $y
+    via1 [stripe 0 10 4 $j] $y
 }
-set y_vbp [gate_bar pfet 0 $y_b 2 4 8]
+set y_vbp [gate_bar pfet 0 $y_b 4 4 10 0.4 1 8]
+tie_dummies pfet 0 $y_b 4 4 10
 
 # tap the vdd well
-tap_ring nwell -19 [expr {$y_a - 12}] 19 [expr {$y_b + 3}]
-rect nwell -19.5 [expr {$y_a - 12.5}] 19.5 [expr {$y_b + 3.5}]
-foreach x {-19 19} {
+# Tap columns between the tail and the cascodes keep every pmos within 15 um of a tap.
+tap_ring nwell -31 [expr {$y_a - 18}] 31 [expr {$y_b + 3.5}]
+rect nwell -31.5 [expr {$y_a - 18.5}] 31.5 [expr {$y_b + 4}]
+foreach x {-9.7 9.7} {
+    rect nsd [expr {$x - 0.2}] [expr {$y_a - 18}] [expr {$x + 0.2}] [expr {$y_b - 4}]
+    rect nsc [expr {$x - 0.085}] [expr {$y_a - 17.5}] [expr {$x + 0.085}] [expr {$y_b - 4.5}]
+    rect locali [expr {$x - 0.085}] [expr {$y_a - 18}] [expr {$x + 0.085}] [expr {$y_b - 4}]
+}
+foreach x {-31 31} {
     via1 $x $y_vddbus
     via1 $x $y_b
 }
 
-# place and wire the nmos cascodes
-# Each is two fingers with its drain in the middle, mirrored about the axis.
-set y_c -28
-device nfet_01v8 -14 $y_c 10 2 2
-device nfet_01v8 14 $y_c 10 2 2
+# place and wire the nmos cascodes, stripes fold out fold out fold
+set y_c -38
+set cn_w 30
+device nfet_01v8 -14 $y_c $cn_w 4 4
+device nfet_01v8 14 $y_c $cn_w 4 4
 foreach {sign} {-1 1} {
     set xc [expr {14 * $sign}]
     set y_foldbus [expr {$y_c + 2}]
     set y_outbus [expr {$y_c - 2}]
-    bus $y_foldbus [expr {$xc - 2.5}] [expr {$xc + 2.5}]
-    bus $y_foldbus $xc [expr {($x_fold + 0.5) * $sign}]
-    bus $y_outbus $xc [expr {($x_out + 0.5) * $sign}]
-    via1 [expr {$xc - 2.29}] $y_foldbus
-    via1 [expr {$xc + 2.29}] $y_foldbus
-    via1 $xc $y_outbus
+    bus $y_foldbus [expr {$xc - 9}] [expr {$xc + 9}]
+    bus $y_outbus [expr {$xc - 5}] [expr {$xc + 5}]
+    foreach j {0 2 4} {
+        via1 [stripe $xc 4 4 $j] $y_foldbus
+    }
+    foreach j {1 3} {
+        via1 [stripe $xc 4 4 $j] $y_outbus
+    }
     via2 [expr {$x_fold * $sign}] $y_foldbus
+    bus $y_outbus [expr {$xc + 4 * $sign}] [expr {($x_out + 0.5) * $sign}]
     via2 [expr {$x_out * $sign}] $y_outbus
-    set gy [gate_bar nfet $xc $y_c 10 2 2 1.5]
+    set gy [gate_bar nfet $xc $y_c $cn_w 4 4 1.5]
     via1 $xc [expr {$gy + 1.2}]
 }
 set y_vbnc [expr {$gy + 1.2}]
 bus $y_vbnc -14 14 0.36
 
 # place and wire the folding sinks
-# Eight fingers of 24/20, stripes foldp sinkp vss sinkn foldn sinkn vss sinkp foldp, so the
-# series halves of both sides share one centroid.
-set y_d -49
-device nfet_01v8 0 $y_d 24 20 8
-set sink_bus [dict create foldp [expr {$y_d + 8}] foldn [expr {$y_d + 4}] vss $y_d \
-    sinkn [expr {$y_d - 4}] sinkp [expr {$y_d - 8}]]
-bus [dict get $sink_bus foldp] -81.5 81.5
-bus [dict get $sink_bus foldn] -0.5 [expr {$x_fold + 0.5}]
-bus [dict get $sink_bus vss] -82.8 82.8
-bus [dict get $sink_bus sinkn] -20.8 20.8
-bus [dict get $sink_bus sinkp] -61.4 61.4
-foreach j {0 1 2 3 4 5 6 7 8} net {foldp sinkp vss sinkn foldn sinkn vss sinkp foldp} {
-    via1 [stripe 0 8 20 $j] [dict get $sink_bus $net]
+# Two rows of 21.5/20 fingers with a dummy at each end. Each side's unit is four fingers,
+# vss sink fold sink vss, so its series halves share one centroid, and the rows run AB and BA.
+# The fold buses of both sides have equal lengths.
+set y_rows {-69 -95}
+set row_sides {{foldp foldn} {foldn foldp}}
+set fold_dx {foldp -1 foldn 1}
+foreach y_r $y_rows sides $row_sides {
+    device nfet_01v8 0 $y_r 21.5 20 10
+    set y_bus [dict create foldp [expr {$y_r + 6}] foldn [expr {$y_r - 6}]]
+    bus $y_r -104 104
+    foreach j {0 1 5 9 10} {
+        via1 [stripe 0 10 20 $j] $y_r
+    }
+    foreach j {3 7} fold $sides {
+        set x [stripe 0 10 20 $j]
+        set y [dict get $y_bus $fold]
+        set x_trunk [expr {$x_fold * [dict get $fold_dx $fold]}]
+        bus $y [expr {min($x, $x_trunk) - 0.5}] [expr {max($x, $x_trunk) + 0.5}]
+        via1 $x $y
+        via2 $x_trunk $y
+    }
+    set gy [gate_bar nfet 0 $y_r 21.5 20 10 0.4 1 8]
+    tie_dummies nfet 0 $y_r 21.5 20 10
+    via1 0 [expr {$gy + 0.15}]
+    via2 0 [expr {$gy + 0.15}]
+    lappend y_ctl_bars [expr {$gy + 0.15}]
 }
-via2 -$x_fold [dict get $sink_bus foldp]
-via2 $x_fold [dict get $sink_bus foldn]
-set y_ctl [gate_bar nfet 0 $y_d 24 20 8]
+set y_ctl [lindex $y_ctl_bars 0]
+trunk 0 [expr {[lindex $y_ctl_bars 1] - 0.25}] [expr {$y_ctl + 0.25}]
+set y_d [lindex $y_rows 0]
 
 # tap the substrate around the nmos
-# A tap row between the cascodes and the sinks keeps every sink within 15 um of a tap.
-tap_ring psub -82.5 [expr {$y_d - 13.5}] 82.5 [expr {$y_c + 8}]
-set y_tap [expr {$y_c - 6.9}]
-rect psd -82.5 [expr {$y_tap - 0.2}] 82.5 [expr {$y_tap + 0.2}]
-rect psc -82 [expr {$y_tap - 0.085}] 82 [expr {$y_tap + 0.085}]
-rect locali -82.5 [expr {$y_tap - 0.085}] 82.5 [expr {$y_tap + 0.085}]
-via1 -82.5 $y_d
-via1 82.5 $y_d
+# Tap rows above and between the sink rows, and tap columns beside the cascodes, keep every
+# nmos within 15 um of a tap.
+set y_bottom [expr {[lindex $y_rows 1] - 13.5}]
+tap_ring psub -104 $y_bottom 104 [expr {$y_c + 18.5}]
+foreach y_tap [list [expr {$y_c - 17.5}] [expr {([lindex $y_rows 0] + [lindex $y_rows 1]) / 2.0}]] {
+    rect psd -104 [expr {$y_tap - 0.2}] 104 [expr {$y_tap + 0.2}]
+    rect psc -103.5 [expr {$y_tap - 0.085}] 103.5 [expr {$y_tap + 0.085}]
+    rect locali -104 [expr {$y_tap - 0.085}] 104 [expr {$y_tap + 0.085}]
+}
+foreach x {-25.5 0 25.5} {
+    rect psd [expr {$x - 0.2}] [expr {$y_c - 17.5}] [expr {$x + 0.2}] [expr {$y_c + 18.5}]
+    rect psc [expr {$x - 0.085}] [expr {$y_c - 17}] [expr {$x + 0.085}] [expr {$y_c + 18}]
+    rect locali [expr {$x - 0.085}] [expr {$y_c - 17.5}] [expr {$x + 0.085}] [expr {$y_c + 18.5}]
+}
+foreach y_r $y_rows {
+    via1 -104 $y_r
+    via1 104 $y_r
+}
 
 # run the trunks
 set top_row [expr {3 * $pair_pitch}]
@@ -286,10 +337,12 @@ foreach {sign} {-1 1} {
     trunk [expr {$x_tail * $sign}] 8.5 [expr {$y_tailbus + 0.5}]
     trunk [expr {$x_gate * $sign}] [expr {$pair_w / 2 + 0.7}] [expr {$top_row + $pair_w / 2 + 2.7}]
     trunk [expr {$x_out * $sign}] [expr {$y_c - 2.5}] [expr {$y_a - 1.5}]
-    trunk [expr {$x_src * $sign}] [expr {$y_a + 1.5}] [expr {$y_b + 1}]
+    trunk [expr {$x_src * $sign}] [expr {$y_a + 1.5}] [expr {$y_b + 1.6}]
 }
-trunk -$x_fold [expr {$y_d + 7.5}] [expr {$top_row + 3.5}]
-trunk $x_fold [expr {$y_d + 3.5}] [expr {$top_row - 2.5}]
+# run both fold trunks over the same span
+foreach {sign} {-1 1} {
+    trunk [expr {$x_fold * $sign}] [expr {[lindex $y_rows 1] - 6.5}] [expr {$top_row + 3.5}]
+}
 
 # label the ports in subcircuit order
 port_label vgp metal3 -$x_gate 60 1
@@ -301,7 +354,7 @@ port_label foldp metal3 -$x_fold 60 6
 port_label foldn metal3 $x_fold 60 7
 port_label vbt metal1 0 [expr {[gate_y pfet $y_a 20] + 0.2}] 8
 port_label vbp metal1 0 [expr {$y_vbp + 0.2}] 9
-port_label vbpc metal2 0 [expr {[gate_y pfet $y_a 20] + 1.2}] 10
+port_label vbpc metal2 0 [expr {[gate_y pfet $y_a $cp_w] + 1.2}] 10
 port_label vbnc metal2 0 $y_vbnc 11
 port_label vdd metal2 0 $y_vddbus 12
 port_label vss metal2 0 $y_d 13
