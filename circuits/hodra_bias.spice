@@ -22,19 +22,21 @@ xdpk vbp vbpc dp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=4.4 as=4.4 pd=31 ps
 
 * pmos cascode bias
 * A cascode replica on a narrow source replica. The replica's Vsd tracks a source's Vdsat over
-* temperature, so srcp and srcn sit 30 to 60 mV above the sources' Vdsat at 1.62 V.
+* temperature, so srcp and srcn sit 32 to 49 mV above the sources' Vdsat at 1.62 V, -40 and
+* 125 C, tt, ss and ff, with the outputs at rest or at 0.4 and 1.2 V (schematic, operating
+* points of the ota_swing bench).
 xmpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=3 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xdpc vbpc vbpc pcas vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=4.4 as=4.4 pd=31 ps=31
 xdps pcas vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=4 ad=0.49 as=0.49 pd=4.3 ps=4.3
 
 * nmos cascode bias
-* A cascode replica at the cascodes' current density on a sink replica at about 0.9 of the
-* sinks' width per unit of current. The replica's gate sits at vbnc, so it runs in triode with
-* a Vds that follows the sinks' Vdsat over temperature and keeps the folding nodes 35 to 60 mV
-* above it.
+* A cascode replica at the cascodes' current density on a sink replica. The sink replica's gate
+* sits at vbnc, so it runs in triode with a Vds that follows the sinks' Vdsat over temperature.
+* Its width sets the folding nodes 34 to 56 mV above the sinks' Vdsat, which leaves the cascode
+* 35 mV or more with outn at 0.4 V (schematic, same points as above).
 xsnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xdnc vbnc vbnc ncas vss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=4.4 as=4.4 pd=31 ps=31
-xdns ncas vbnc vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=20 ad=0.73 as=0.73 pd=5.6 ps=5.6
+xdnc vbnc vbnc ncas vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=2.2 as=2.2 pd=16 ps=16
+xdns ncas vbnc vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=20 ad=0.73 as=0.73 pd=5.6 ps=5.6
 
 * dac bias, 31 units at two thirds of ibias
 * The diode's copies share one draw, which only scales every step alike, and the trim measures
@@ -51,8 +53,9 @@ xrt rsrc vbt vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=4.4 as=4.4 pd=30.6 ps=3
 xrp rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xrk vbcm vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=4 ad=10.9 as=10.9 pd=76 ps=76
 xrd vbcm vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xrc vbcm vbnc rfold vss sky130_fd_pr__nfet_01v8 w=80 l=4 ad=11.6 as=11.6 pd=81 ps=81
-xrs rfold vbcm rsink vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22.5 ps=22.5
-xrss rsink vbcm vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22.5 ps=22.5
+xrc vbcm vbnc rfold vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=5.8 as=5.8 pd=41 ps=41
+xrs rfold vbcm rsinkt vss sky130_fd_pr__nfet_01v8 w=21.5 l=4 ad=3.1 as=3.1 pd=22.5 ps=22.5
+xrm rsinkt vbcm rsink vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22.5 ps=22.5
+xrss rsink vbcm vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22.5 ps=22.5
 
 .ends hodra_bias

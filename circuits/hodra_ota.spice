@@ -15,32 +15,43 @@ xin1 foldp vgp tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=2 ad=73 as=73 pd=50
 xin2 foldn vgn tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=2 ad=73 as=73 pd=504 ps=504
 
 * folding sinks
-* Each sink is four stacks of two 21.5/20 devices in series, an effective L of 40 um, which
-* halves the flicker and thermal current noise of a single L = 20 um device. The kit's models
-* stop at L = 20 um. The width, 1.8 times the first cut's, holds Vdsat near 0.245 V at ss,
-* 125 C, so outn at 0.4 V leaves room for the cascode. Every finger is its own instance.
-xsink11 foldp ctl sinkp1 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink1s1 sinkp1 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink12 foldp ctl sinkp2 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink1s2 sinkp2 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink13 foldp ctl sinkp3 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink1s3 sinkp3 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink14 foldp ctl sinkp4 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink1s4 sinkp4 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink21 foldn ctl sinkn1 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink2s1 sinkn1 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink22 foldn ctl sinkn2 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink2s2 sinkn2 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink23 foldn ctl sinkn3 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink2s3 sinkn3 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink24 foldn ctl sinkn4 vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
-xsink2s4 sinkn4 ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=20 ad=3.1 as=3.1 pd=22 ps=22
+* Each sink is four stacks of 21.5 um devices with L = 4, 18 and 18 um in series, an effective
+* L of 40 um, which halves the flicker and thermal current noise of a single L = 20 um device.
+* The kit's models stop at L = 20 um. The short device at the folding node keeps its Cgd, and
+* so the folding node's pole, low. The width, 1.8 times the first cut's, holds Vdsat near
+* 0.245 V at ss, 125 C, so outn at 0.4 V leaves room for the cascode. Every finger is its own
+* instance.
+xsink1t1 foldp ctl sinkp1b vss sky130_fd_pr__nfet_01v8 w=21.5 l=4 ad=3.1 as=3.1 pd=22 ps=22
+xsink1m1 sinkp1b ctl sinkp1a vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink1s1 sinkp1a ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink1t2 foldp ctl sinkp2b vss sky130_fd_pr__nfet_01v8 w=21.5 l=4 ad=3.1 as=3.1 pd=22 ps=22
+xsink1m2 sinkp2b ctl sinkp2a vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink1s2 sinkp2a ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink1t3 foldp ctl sinkp3b vss sky130_fd_pr__nfet_01v8 w=21.5 l=4 ad=3.1 as=3.1 pd=22 ps=22
+xsink1m3 sinkp3b ctl sinkp3a vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink1s3 sinkp3a ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink1t4 foldp ctl sinkp4b vss sky130_fd_pr__nfet_01v8 w=21.5 l=4 ad=3.1 as=3.1 pd=22 ps=22
+xsink1m4 sinkp4b ctl sinkp4a vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink1s4 sinkp4a ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink2t1 foldn ctl sinkn1b vss sky130_fd_pr__nfet_01v8 w=21.5 l=4 ad=3.1 as=3.1 pd=22 ps=22
+xsink2m1 sinkn1b ctl sinkn1a vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink2s1 sinkn1a ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink2t2 foldn ctl sinkn2b vss sky130_fd_pr__nfet_01v8 w=21.5 l=4 ad=3.1 as=3.1 pd=22 ps=22
+xsink2m2 sinkn2b ctl sinkn2a vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink2s2 sinkn2a ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink2t3 foldn ctl sinkn3b vss sky130_fd_pr__nfet_01v8 w=21.5 l=4 ad=3.1 as=3.1 pd=22 ps=22
+xsink2m3 sinkn3b ctl sinkn3a vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink2s3 sinkn3a ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink2t4 foldn ctl sinkn4b vss sky130_fd_pr__nfet_01v8 w=21.5 l=4 ad=3.1 as=3.1 pd=22 ps=22
+xsink2m4 sinkn4b ctl sinkn4a vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
+xsink2s4 sinkn4a ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
 
 * nmos cascodes
-* L = 4 um for output resistance near the edge of saturation, wide to stay in weak inversion.
+* Wide to stay in weak inversion. L = 2 um, because their source capacitance sets the folding
+* nodes' pole.
 * The foldp branch drives outn, so outp - outn follows +(vgp - vgn).
-xcn1 outn vbnc foldp vss sky130_fd_pr__nfet_01v8 w=120 l=4 ad=17.4 as=17.4 pd=121 ps=121
-xcn2 outp vbnc foldn vss sky130_fd_pr__nfet_01v8 w=120 l=4 ad=17.4 as=17.4 pd=121 ps=121
+xcn1 outn vbnc foldp vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=8.7 as=8.7 pd=61 ps=61
+xcn2 outp vbnc foldn vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=8.7 as=8.7 pd=61 ps=61
 
 * pmos cascodes
 * L = 4 um for output resistance, wide for a low Vdsat at the top of the swing.

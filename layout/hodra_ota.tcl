@@ -217,7 +217,7 @@ foreach {sign} {-1 1} {
         via1 [stripe $xc 4 4 $j] $y_outbus
     }
     via2 [expr {$x_src * $sign}] $y_srcbus
-    bus $y_outbus [expr {$xc + 4 * $sign}] [expr {($x_out + 0.5) * $sign}]
+    bus $y_outbus $xc [expr {($x_out + 0.5) * $sign}]
     via2 [expr {$x_out * $sign}] $y_outbus
     set gy [gate_bar pfet $xc $y_a $cp_w 4 4 1.5]
     via1 $xc [expr {$gy + 1.2}]
@@ -255,54 +255,90 @@ foreach x {-31 31} {
 
 # place and wire the nmos cascodes, stripes fold out fold out fold
 set y_c -38
-set cn_w 30
-device nfet_01v8 -14 $y_c $cn_w 4 4
-device nfet_01v8 14 $y_c $cn_w 4 4
+set cn_w 15
+set cn_l 2
+device nfet_01v8 -14 $y_c $cn_w $cn_l 4
+device nfet_01v8 14 $y_c $cn_w $cn_l 4
 foreach {sign} {-1 1} {
     set xc [expr {14 * $sign}]
     set y_foldbus [expr {$y_c + 2}]
     set y_outbus [expr {$y_c - 2}]
-    bus $y_foldbus [expr {$xc - 9}] [expr {$xc + 9}]
-    bus $y_outbus [expr {$xc - 5}] [expr {$xc + 5}]
+    bus $y_foldbus [expr {$xc - 5}] [expr {$xc + 5}]
+    bus $y_outbus [expr {$xc - 3}] [expr {$xc + 3}]
     foreach j {0 2 4} {
-        via1 [stripe $xc 4 4 $j] $y_foldbus
+        via1 [stripe $xc 4 $cn_l $j] $y_foldbus
     }
     foreach j {1 3} {
-        via1 [stripe $xc 4 4 $j] $y_outbus
+        via1 [stripe $xc 4 $cn_l $j] $y_outbus
     }
     via2 [expr {$x_fold * $sign}] $y_foldbus
-    bus $y_outbus [expr {$xc + 4 * $sign}] [expr {($x_out + 0.5) * $sign}]
+    bus $y_outbus $xc [expr {($x_out + 0.5) * $sign}]
     via2 [expr {$x_out * $sign}] $y_outbus
-    set gy [gate_bar nfet $xc $y_c $cn_w 4 4 1.5]
+    set gy [gate_bar nfet $xc $y_c $cn_w $cn_l 4 1.5]
     via1 $xc [expr {$gy + 1.2}]
 }
 set y_vbnc [expr {$gy + 1.2}]
 bus $y_vbnc -14 14 0.36
 
 # place and wire the folding sinks
-# Two rows of 21.5/20 fingers with a dummy at each end. Each side's unit is four fingers,
-# vss sink fold sink vss, so its series halves share one centroid, and the rows run AB and BA.
+# Two rows of 21.5 um fingers with a dummy at each end. A side's unit is two stacks of L = 18,
+# 18 and 4 um around its folding stripe, drawn as three cells, and the rows run AB and BA.
 # The fold buses of both sides have equal lengths.
+set sink_w 21.5
+set sink_cells {{3 18 {vss vss a b}} {2 4 {b fold b}} {2 18 {b a vss}} {2 18 {vss a b}} {2 4 {b fold b}} {3 18 {b a vss vss}}}
+set sink_gap 1.5
+set sink_span [expr {-$sink_gap}]
+foreach cell $sink_cells {
+    lassign $cell nf l
+    set sink_span [expr {$sink_span + $nf * ($l + 0.29) + $sink_gap}]
+}
 set y_rows {-69 -95}
 set row_sides {{foldp foldn} {foldn foldp}}
 set fold_dx {foldp -1 foldn 1}
 foreach y_r $y_rows sides $row_sides {
-    device nfet_01v8 0 $y_r 21.5 20 10
     set y_bus [dict create foldp [expr {$y_r + 6}] foldn [expr {$y_r - 6}]]
-    bus $y_r -104 104
-    foreach j {0 1 5 9 10} {
-        via1 [stripe 0 10 20 $j] $y_r
+    set y_jumper [expr {$y_r + 3}]
+    bus $y_r -106 106
+    set x_left [expr {-$sink_span / 2.0}]
+    set previous {}
+    foreach cell $sink_cells index {0 1 2 3 4 5} {
+        lassign $cell nf l nets
+        set xc [expr {$x_left + $nf * ($l + 0.29) / 2.0}]
+        device nfet_01v8 $xc $y_r $sink_w $l $nf
+        set fold [lindex $sides [expr {$index / 3}]]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set x [stripe $xc $nf $l $j]
+            switch [lindex $nets $j] {
+                vss {
+                    via1 $x $y_r
+                }
+                fold {
+                    set y [dict get $y_bus $fold]
+                    set x_trunk [expr {$x_fold * [dict get $fold_dx $fold]}]
+                    bus $y [expr {min($x, $x_trunk) - 0.5}] [expr {max($x, $x_trunk) + 0.5}]
+                    via1 $x $y
+                    via2 $x_trunk $y
+                }
+            }
+        }
+
+        # join a stack's middle node across the gap to the next cell
+        if {$previous ne "" && [lindex $nets 0] eq "b"} {
+            rect metal1 [expr {$previous - 0.2}] [expr {$y_jumper - 0.2}] [expr {[stripe $xc $nf $l 0] + 0.2}] [expr {$y_jumper + 0.2}]
+        }
+        set previous [expr {[lindex $nets end] eq "b" ? [stripe $xc $nf $l $nf] : ""}]
+        set x_left [expr {$x_left + $nf * ($l + 0.29) + $sink_gap}]
     }
-    foreach j {3 7} fold $sides {
-        set x [stripe 0 10 20 $j]
-        set y [dict get $y_bus $fold]
-        set x_trunk [expr {$x_fold * [dict get $fold_dx $fold]}]
-        bus $y [expr {min($x, $x_trunk) - 0.5}] [expr {max($x, $x_trunk) + 0.5}]
-        via1 $x $y
-        via2 $x_trunk $y
-    }
-    set gy [gate_bar nfet 0 $y_r 21.5 20 10 0.4 1 8]
-    tie_dummies nfet 0 $y_r 21.5 20 10
+
+    # join every real gate, and tie the end dummies to vss
+    set x_first [expr {-$sink_span / 2.0 + 1.5 * 18.29}]
+    set x_last [expr {$sink_span / 2.0 - 1.5 * 18.29}]
+    set gy [gate_y nfet $y_r $sink_w]
+    rect metal1 [expr {$x_first - 9 + 0.02}] [expr {$gy - 0.1}] [expr {$x_last + 9 - 0.02}] [expr {$gy + 0.4}]
+    set x_end [expr {$sink_span / 2.0}]
+    set top_edge [expr {$y_r + $sink_w / 2.0}]
+    rect metal1 [expr {-$x_end - 0.115}] [expr {$top_edge - 0.5}] [expr {-$x_end + 18.29 - 0.64}] [expr {$gy + 0.115}]
+    rect metal1 [expr {$x_end - 18.29 + 0.64}] [expr {$top_edge - 0.5}] [expr {$x_end + 0.115}] [expr {$gy + 0.115}]
     via1 0 [expr {$gy + 0.15}]
     via2 0 [expr {$gy + 0.15}]
     lappend y_ctl_bars [expr {$gy + 0.15}]
@@ -315,11 +351,11 @@ set y_d [lindex $y_rows 0]
 # Tap rows above and between the sink rows, and tap columns beside the cascodes, keep every
 # nmos within 15 um of a tap.
 set y_bottom [expr {[lindex $y_rows 1] - 13.5}]
-tap_ring psub -104 $y_bottom 104 [expr {$y_c + 18.5}]
+tap_ring psub -106 $y_bottom 106 [expr {$y_c + 18.5}]
 foreach y_tap [list [expr {$y_c - 17.5}] [expr {([lindex $y_rows 0] + [lindex $y_rows 1]) / 2.0}]] {
-    rect psd -104 [expr {$y_tap - 0.2}] 104 [expr {$y_tap + 0.2}]
-    rect psc -103.5 [expr {$y_tap - 0.085}] 103.5 [expr {$y_tap + 0.085}]
-    rect locali -104 [expr {$y_tap - 0.085}] 104 [expr {$y_tap + 0.085}]
+    rect psd -106 [expr {$y_tap - 0.2}] 106 [expr {$y_tap + 0.2}]
+    rect psc -105.5 [expr {$y_tap - 0.085}] 105.5 [expr {$y_tap + 0.085}]
+    rect locali -106 [expr {$y_tap - 0.085}] 106 [expr {$y_tap + 0.085}]
 }
 foreach x {-25.5 0 25.5} {
     rect psd [expr {$x - 0.2}] [expr {$y_c - 17.5}] [expr {$x + 0.2}] [expr {$y_c + 18.5}]
@@ -327,8 +363,8 @@ foreach x {-25.5 0 25.5} {
     rect locali [expr {$x - 0.085}] [expr {$y_c - 17.5}] [expr {$x + 0.085}] [expr {$y_c + 18.5}]
 }
 foreach y_r $y_rows {
-    via1 -104 $y_r
-    via1 104 $y_r
+    via1 -106 $y_r
+    via1 106 $y_r
 }
 
 # run the trunks
