@@ -59,7 +59,7 @@ xcp1 outn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=17.4 as=17.4 pd
 xcp2 outp vbpc srcp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=17.4 as=17.4 pd=121 ps=121
 
 * pmos sources
-* Four units of the bias diode. W/L = 1 holds Vdsat near 0.24 V at ss, 125 C, which leaves the
+* Four units of the bias diode. W/L = 1 holds Vdsat near 0.22 to 0.24 V at 125 C, which leaves the
 * cascode its Vdsat and margin with outp at 1.2 V and vdd at 1.62 V. Each unit is its own
 * instance, because copies made with m share one mismatch draw.
 xsrc1a srcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
