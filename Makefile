@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit venv signoff demo window-time startup-cases layout layout-png crossed-corners model-records datasheet clean
+.PHONY: all test unit venv kit signoff demo window-time startup-cases layout layout-png crossed-corners model-records datasheet clean
 
 all: rtl layout
 
@@ -13,13 +13,18 @@ include rtl/rtl.mk
 include model/model.mk
 include flow/flow.mk
 
+# stop at once when the PDK is missing, because Magic and ngspice fail obscurely without it
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set; it must name the folder that holds sky130A" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "make: PDK_ROOT ($(PDK_ROOT)) holds no sky130A" >&2; exit 1; }
+
 # drawn cells, one Magic script a cell, each writing build/layout/CELL.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl $(wildcard layout/common/*.tcl)
+build/layout/%.gds: layout/%.tcl $(wildcard layout/common/*.tcl) | kit
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || \
 	  { tail -n 20 build/layout/$*.log; exit 1; }
@@ -45,7 +50,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # whole sign-off, one configuration at a time
-signoff: all venv
+signoff: kit all venv
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \
@@ -53,7 +58,7 @@ signoff: all venv
 
 # two-tone windows at tt, with their table and plot
 # The venv comes first in PATH because the benches' post scripts run as python3.
-demo: all venv
+demo: kit all venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) scripts/demo.py
 
 # CPU time of one 127-chip window at tt

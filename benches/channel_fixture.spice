@@ -7,9 +7,8 @@ vvcm vcm_source 0 0.8
 rvcm vcm_source vcm 10k
 iref vdd ibias 1u
 
-* clock at 256 kHz through 1 kOhm
-vclk clk_source 0 pulse(0 {vdd} 0 5n 5n 1.948125u 3.90625u)
-rclk clk_source clk 1k
+* clock through 1 kOhm
+.include benches/clock.spice
 
 * sensor through 1 kOhm a side
 rinp inp_source inp 1k

@@ -15,11 +15,20 @@ vsensor_n inn_source 0 0.7
 set num_threads=1
 run
 meas tran supply_current avg i(vsupply) from=25u to=2005u
-if supply_current > -1e-9
-  echo "error: no supply current measured"
+
+* check the schedule, because a lost clock edge would make the window late
+let half = v(vdd)[0]/2
+meas tran capture_first when v(sample)=half fall=1
+let capture_late = abs(capture_first - 2009.765625e-6)
+if capture_late > 0.9765625e-6
+  echo "error: the window was captured at $&capture_first s, the schedule says 2009.766 us"
 else
-  let power_uw = -supply_current*v(vdd)[0]*1e6
-  echo "power_uw = $&power_uw"
+  if supply_current > -1e-9
+    echo "error: no supply current measured"
+  else
+    let power_uw = -supply_current*v(vdd)[0]*1e6
+    echo "power_uw = $&power_uw"
+  end
 end
 rusage cputime
 .endc

@@ -1,5 +1,5 @@
 # Hodra sequencer constraints
-source /opt/signoff/sdc.tcl
+source $::env(HODRA_SIGNOFF_SDC)
 
 set period 3906.25
 set port_budget [expr {0.2 * $period}]

@@ -10,6 +10,11 @@ work=$(cd "$work" && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
+# Find the sign-off command's SDC helpers beside its installed program
+signoff_command=$(command -v signoff) || { echo "flow: no signoff command on PATH"; exit 1; }
+export HODRA_SIGNOFF_SDC=$(dirname "$(dirname "$(readlink -f "$signoff_command")")")/sdc.tcl
+[ -f "$HODRA_SIGNOFF_SDC" ] || { echo "flow: no $HODRA_SIGNOFF_SDC beside the signoff command"; exit 1; }
+
 # Start from an empty work folder
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 

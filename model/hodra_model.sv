@@ -77,12 +77,12 @@ module hodra_model
       vout = voffset;
       weighted_input = 0.0;
 
-    // d vout/dt = (p vin + voffset + n) / (R C) - vout / (A0 R C)
+    // d vout/dt = (p vin + voffset + n) / (R C) - vout / (A0(vout) R C)
     end else if (polarity != 0.0) begin
       mixed = polarity * (vin_before + vin) / 2.0;
       drive = mixed + voffset;
       if (noise_on) drive += parameters.noise_density * $sqrt(1.0 / (2.0 * step)) * noise.next();
-      leak = step / (parameters.ota_gain * time_constant);
+      leak = step / (gain_at(parameters, vout) * time_constant);
       vout = (vout * (1.0 - leak / 2.0) + drive * step / time_constant) / (1.0 + leak / 2.0);
       if (vout > parameters.saturation) vout = parameters.saturation;
       if (vout < -parameters.saturation) vout = -parameters.saturation;

@@ -12,11 +12,16 @@ package hodra_model_pkg;
   localparam int OFFSET_CODES = 32;
   localparam int GAIN_CODES = 16;
 
+  // Differential outputs at which the OTA block run gives its gain, ota_gain applying at 0 V
+  localparam int SWING_LEVELS = 8;
+  localparam real SWING_LEVEL[SWING_LEVELS] = '{-0.8, -0.6, -0.4, -0.2, 0.2, 0.4, 0.6, 0.8};
+
   // One side's R and C, so the window gain is 1 / (R C)
   typedef struct {
     real resistance;
     real capacitance[GAIN_CODES];
     real ota_gain;
+    real swing_gain[SWING_LEVELS];
     real offset[OFFSET_CODES];
     real saturation;
     real noise_density;
@@ -108,6 +113,11 @@ package hodra_model_pkg;
           parameters.offset[k] = value;
           return 1;
         end
+      for (int k = 0; k < SWING_LEVELS; k++)
+        if (name == $sformatf("swing_gain_%0d", k)) begin
+          parameters.swing_gain[k] = value;
+          return 1;
+        end
       return 0;
     end
     return 1;
@@ -117,6 +127,7 @@ package hodra_model_pkg;
     word_list names = '{"resistance", "ota_gain", "saturation", "noise_density"};
     for (int k = 0; k < GAIN_CODES; k++) names.push_back($sformatf("capacitance_%0d", k));
     for (int k = 0; k < OFFSET_CODES; k++) names.push_back($sformatf("offset_%0d", k));
+    for (int k = 0; k < SWING_LEVELS; k++) names.push_back($sformatf("swing_gain_%0d", k));
     return names;
   endfunction
 
@@ -156,11 +167,43 @@ package hodra_model_pkg;
     // Check signs the equations rely on
     if (parameters.resistance <= 0.0) $fatal(1, "%s: resistance must be positive", path);
     if (parameters.ota_gain <= 0.0) $fatal(1, "%s: ota_gain must be positive", path);
+    for (int k = 0; k < SWING_LEVELS; k++)
+      if (parameters.swing_gain[k] <= 0.0) $fatal(1, "%s: swing_gain_%0d must be positive", path, k);
     if (parameters.saturation <= 0.0) $fatal(1, "%s: saturation must be positive", path);
     if (parameters.noise_density < 0.0) $fatal(1, "%s: noise_density must not be negative", path);
     for (int k = 0; k < GAIN_CODES; k++)
       if (parameters.capacitance[k] <= 0.0) $fatal(1, "%s: capacitance_%0d must be positive", path, k);
     return parameters;
+  endfunction
+
+  // OTA gain at an output level
+  // The block run gives the secant gain, output over input error, at fixed levels. Its inverse is
+  // interpolated linearly between them and held beyond the outermost, so the leak follows the
+  // cascodes as they near the edge of saturation.
+  function automatic real gain_at(input channel_parameters parameters, input real level);
+    real nodes[SWING_LEVELS + 1];
+    real inverse[SWING_LEVELS + 1];
+    real fraction;
+    for (int k = 0; k <= SWING_LEVELS; k++) begin
+      if (k < SWING_LEVELS / 2) begin
+        nodes[k] = SWING_LEVEL[k];
+        inverse[k] = 1.0 / parameters.swing_gain[k];
+      end else if (k == SWING_LEVELS / 2) begin
+        nodes[k] = 0.0;
+        inverse[k] = 1.0 / parameters.ota_gain;
+      end else begin
+        nodes[k] = SWING_LEVEL[k - 1];
+        inverse[k] = 1.0 / parameters.swing_gain[k - 1];
+      end
+    end
+    if (level <= nodes[0]) return 1.0 / inverse[0];
+    if (level >= nodes[SWING_LEVELS]) return 1.0 / inverse[SWING_LEVELS];
+    for (int k = 0; k < SWING_LEVELS; k++)
+      if (level <= nodes[k + 1]) begin
+        fraction = (level - nodes[k]) / (nodes[k + 1] - nodes[k]);
+        return 1.0 / (inverse[k] + fraction * (inverse[k + 1] - inverse[k]));
+      end
+    return 1.0 / inverse[SWING_LEVELS];
   endfunction
 
   function automatic string noise_label(input logic noise_on);

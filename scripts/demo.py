@@ -152,12 +152,21 @@ def tones_option(roles):
         raise waves.InputError(f"tone windows '{text}' are not a list of numbers") from None
 
 
-def print_table(rows, zero, error_pct):
-    print(f"zero window = {zero * 1e3:.3f} mV, subtracted before the error")
-    print("| Window | Measured (mV) | Ideal (mV) | Error (mV) |")
-    print("|---|---|---|---|")
-    for k, measured, ideal, error in rows:
-        print(f"| {k} | {measured * 1e3:.3f} | {ideal * 1e3:.3f} | {error * 1e3:+.3f} |")
+def print_table(rows, zero, error_pct, model=None):
+    """One row a tone window, in the plot's terms: measured less the zero window, ideal, error."""
+    print(f"zero window = {zero * 1e3:.3f} mV, subtracted from every measured window")
+    head = "| Window | Measured less zero (mV) | Ideal (mV) | Error (mV) |"
+    rule = "|---|---|---|---|"
+    if model is not None:
+        head += " Model less measured (mV) |"
+        rule += "---|"
+    print(head)
+    print(rule)
+    for index, (k, measured, ideal, error) in enumerate(rows):
+        line = f"| {k} | {(measured - zero) * 1e3:.3f} | {ideal * 1e3:.3f} | {error * 1e3:+.3f} |"
+        if model is not None:
+            line += f" {(model[index] - measured) * 1e3:+.3f} |"
+        print(line)
     print(f"two-tone error = {error_pct:.4g} % of the ideal rms")
 
 
@@ -207,8 +216,6 @@ def main(argv=None):
         roles = bench_roles(args.config)
         os.makedirs(out, exist_ok=True)
         image = os.path.join(out, "windows.png")
-        if os.path.exists(image):
-            os.remove(image)
 
         # Simulate the tones bench
         if record is None:
@@ -216,7 +223,7 @@ def main(argv=None):
             shutil.rmtree(run_folder, ignore_errors=True)
             log_path = os.path.join(out, "signoff.log")
             command = ["signoff", "sim", args.config, BENCH, "--corner", CORNER, "--out", run_folder]
-            waves.progress(SCRIPT, f"simulation started: {' '.join(command)} (a few minutes)")
+            waves.progress(SCRIPT, f"simulation started: {' '.join(command)} (about 5 CPU-minutes at tt)")
             status = simulate(command, log_path)
             waves.progress(SCRIPT, f"simulation ended with exit status {status}, output of signoff sim follows")
             with open(log_path) as handle:
@@ -231,16 +238,16 @@ def main(argv=None):
         waves.progress(SCRIPT, f"measuring {record}")
         figures = measure(record, roles, args.vdd)
         rows = window_table(figures, roles)
-        print_table(rows, figures["zero_window_v"], figures["error_pct"])
+        print_table(rows, figures["zero_window_v"], figures["error_pct"], model)
         if model is not None:
-            print("| Window | Model (mV) | Model less measured (mV) |")
-            print("|---|---|---|")
-            for (k, measured, _, _), value in zip(rows, model):
-                print(f"| {k} | {value * 1e3:.3f} | {(value - measured) * 1e3:+.3f} |")
             print(f"model against transistors = {model_error:.4g} % of the measured rms (model from block runs)")
 
         # Plot the windows against their ideal
-        plot(rows, figures["zero_window_v"], figures["error_pct"], image)
+        # The plot is drawn under a temporary name and renamed only when complete, so that a failed
+        # run never removes the last good plot.
+        partial = os.path.join(out, "windows.partial.png")
+        plot(rows, figures["zero_window_v"], figures["error_pct"], partial)
+        os.replace(partial, image)
         waves.progress(SCRIPT, f"plot written to {image}")
     except waves.InputError as error:
         waves.fail(SCRIPT, str(error))

@@ -19,8 +19,10 @@ GAIN_CODES = 16
 OFFSET_CODES = 32
 BUFFERS = 7
 SWING = 0.05
+SWING_LEVELS = [-0.8, -0.6, -0.4, -0.2, 0.2, 0.4, 0.6, 0.8]
 NAMES = (["resistance"] + [f"capacitance_{k}" for k in range(GAIN_CODES)] + ["ota_gain"]
-         + [f"offset_{k}" for k in range(OFFSET_CODES)] + ["saturation", "noise_density"])
+         + [f"offset_{k}" for k in range(OFFSET_CODES)] + ["saturation", "noise_density"]
+         + [f"swing_gain_{k}" for k in range(len(SWING_LEVELS))])
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$", re.M)
 
 
@@ -31,8 +33,7 @@ def includes(header, netlist, root, point=None):
         lines += [f".temp {point[0]:g}\n", f".param vdd={point[1]:g}\n"]
     text = open(header).read() + open(netlist).read()
     if "sky130_fd_sc_hd" not in text:
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        lines.append(f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
+        lines.append(f".include {waves.kit_root()}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
     return lines
 
 
@@ -124,11 +125,33 @@ def ota_deck(header, netlist, root, point=None):
               "bswingp swp 0 v = 0.8 + v(drive)/2\n",
               "bswingn swn 0 v = 0.8 - v(drive)/2\n",
               "bcmfb2 ctl2 0 v = v(vbcm) + (v(satp) + v(satn))/2 - 0.8\n",
+              "\n* third OTA, its output difference forced through the 1 TH returns\n",
+              "xheld hgp hgn heldp heldn ctl3 foldp3 foldn3 vbt vbp vbpc vbnc vdd 0 hodra_ota\n",
+              "cheldp heldp 0 1p\n",
+              "cheldn heldn 0 1p\n",
+              "lheldp heldp hretp 1e12\n",
+              "vheldp hretp hgn dc 0\n",
+              "lheldn heldn hretn 1e12\n",
+              "vheldn hgp hretn dc 0\n",
+              "bcmfb3 ctl3 0 v = v(vbcm) + (v(heldp) + v(heldn))/2 - 0.8\n",
               "\n.control\n",
               "set num_threads=1\n",
               "op\n",
               "let out_dm = v(outp) - v(outn)\n",
               "echo \"operating_dm = $&out_dm\"\n",
+              "\n* input error at rest and at each held output level\n",
+              "let held_error = v(hgp) - v(hgn)\n",
+              "echo \"held_error_rest = $&held_error\"\n"]
+    for k, level in enumerate(SWING_LEVELS):
+        lines += [f"alter vheldp dc = {level / 2:g}\n",
+                  f"alter vheldn dc = {level / 2:g}\n",
+                  "op\n",
+                  "let held_out = v(heldp) - v(heldn)\n",
+                  "let held_error = v(hgp) - v(hgn)\n",
+                  f"echo \"held_out_{k} = $&held_out\"\n",
+                  f"echo \"held_error_{k} = $&held_error\"\n"]
+    lines += ["alter vheldp dc = 0\n",
+              "alter vheldn dc = 0\n",
               "ac lin 1 1 1\n",
               "let gain = abs(v(outp) - v(outn))/abs(v(vgp) - v(vgn))\n",
               "echo \"ota_gain = $&gain\"\n",
@@ -212,6 +235,20 @@ def check_channel_order(root):
                                f"({expected})")
 
 
+def swing_gains(ota):
+    """Secant gain at each held level: output over the input error beyond the OTA's own offset."""
+    gains = {}
+    for k, level in enumerate(SWING_LEVELS):
+        out = ota[f"held_out_{k}"]
+        if abs(out - level) > 0.02:
+            raise waves.InputError(f"model_ota: the held output is {out:.4g} V where {level:g} V was forced")
+        error = ota[f"held_error_{k}"] - ota["held_error_rest"]
+        if error * out <= 0:
+            raise waves.InputError(f"model_ota: the input error at {level:g} V has the wrong sign ({error:.4g} V)")
+        gains[f"swing_gain_{k}"] = out / error
+    return gains
+
+
 def join_continuations(text):
     return re.sub(r"\n\+", " ", text)
 
@@ -240,9 +277,10 @@ def measure(folder, header, netlist, root, gain_code, point=None):
     if not (np.all(np.diff(levels) < 0) or np.all(np.diff(levels) > 0)):
         raise waves.InputError("model_integrator: the offset is not monotonic in the DAC code")
 
-    # OTA: DC gain and the smaller of the two saturated swings
-    ota = figures(results["model_ota"][0], ["operating_dm", "ota_gain", "swing_positive", "swing_negative"],
-                  "model_ota.log")
+    # OTA: DC gain, gain at each held output level and the smaller of the two saturated swings
+    held = [f"held_out_{k}" for k in range(len(SWING_LEVELS))] + [f"held_error_{k}" for k in range(len(SWING_LEVELS))]
+    ota = figures(results["model_ota"][0], ["operating_dm", "ota_gain", "swing_positive", "swing_negative",
+                                            "held_error_rest"] + held, "model_ota.log")
     check_operating_point(ota, "model_ota")
     if ota["swing_positive"] * ota["swing_negative"] >= 0:
         raise waves.InputError("model_ota: the two forced inputs give outputs of the same sign")
@@ -254,6 +292,7 @@ def measure(folder, header, netlist, root, gain_code, point=None):
     params.update({f"offset_{k}": levels[k] for k in range(OFFSET_CODES)})
     params["saturation"] = saturation
     params["noise_density"] = integrator["noise_density"]
+    params.update(swing_gains(ota))
     for name in ("resistance", "ota_gain", "saturation", "noise_density"):
         if params[name] <= 0:
             raise waves.InputError(f"{name} is not positive ({params[name]})")

@@ -46,8 +46,6 @@ def measure(args):
     roles = [args.gain_zero, args.gain_dc, args.zero] + args.tones
     if len(set(roles)) != len(roles):
         raise waves.InputError("a window is given two roles")
-    if min(roles) < 2:
-        raise waves.InputError("window 1 has no capture before it, so it can take no role")
 
     waves.progress(SCRIPT, f"reading {path}")
     record = waves.Windows(waves.read_table(path), path, vdd)

@@ -20,11 +20,8 @@ SCRIPT = "tones_bench"
 
 DECK = "benches/tones.sp"
 FIXTURE = "benches/channel_fixture.spice"
-ROLES = {"gain_zero": 2, "gain_dc": 3, "zero": 4, "tones": [5, 6, 7, 8]}
+ROLES = {"gain_zero": 1, "gain_dc": 2, "zero": 3, "tones": [4, 5, 6, 7]}
 MODEL_SEED = 1
-
-# The deck's clock crosses half its supply 2.5 ns after each tick starts
-CLOCK_EDGE = 2.5e-9
 
 
 def deck_parameters(text):
@@ -41,9 +38,8 @@ def deck_parameters(text):
             raise waves.InputError(f"{DECK}: no {name} on its .param line")
     release = re.search(r"^vreset rst_n 0 pwl\(0 0 (\S+)u 0 (\S+)u \{vdd\}\)", text, re.M)
     freeze = re.search(r"^vfreeze freeze 0 pwl\(0 \{vdd\} (\S+)u \{vdd\} (\S+)u 0\)", text, re.M)
-    clock = re.search(r"^vclk clk_source 0 pulse\(0 \{vdd\} 0 ", open(FIXTURE).read(), re.M)
-    if not (release and freeze and clock):
-        raise waves.InputError(f"{DECK}: the reset, freeze or clock source is not in the form this bench reads")
+    if not (release and freeze):
+        raise waves.InputError(f"{DECK}: the reset or freeze source is not in the form this bench reads")
     codes["release"] = (float(release.group(1)) + float(release.group(2))) / 2 * 1e-6
     codes["thaw"] = (float(freeze.group(1)) + float(freeze.group(2))) / 2 * 1e-6
     return codes
@@ -57,6 +53,7 @@ def deck_copy(folder, header, netlist, root):
     fixture = fixture.replace(".include circuits/hodra_integrator.spice",
                               f".include {root}/circuits/hodra_integrator.spice")
     fixture = fixture.replace(".include circuits/hodra_channel.spice", f".include {channel}")
+    fixture = fixture.replace(".include benches/clock.spice", f".include {root}/benches/clock.spice")
     if f".include {channel}" not in fixture:
         raise waves.InputError(f"{FIXTURE}: no include of the channel to resolve")
     include = ".include benches/channel_fixture.spice"
@@ -70,11 +67,21 @@ def deck_copy(folder, header, netlist, root):
     return path
 
 
+def clock_phase(record):
+    """First rising clock edge, from the record's first sample strobe.
+
+    Sample falls on the falling clock edge half a tick into the hold quarter, so the clock's phase
+    follows from the capture time alone, whatever source drove the clock.
+    """
+    return (record.capture(1) - model.TICK / 2) % model.TICK
+
+
 def model_windows(folder, parameters, record, codes, stop):
     """Run the model on the deck's own input, clock and pins, without its noise."""
-    time = CLOCK_EDGE + model.STEP * np.arange(int(np.ceil((stop - CLOCK_EDGE) / model.STEP)) + 1)
+    edge = clock_phase(record)
+    time = edge + model.STEP * np.arange(int(np.ceil((stop - edge) / model.STEP)) + 1)
     vin = np.interp(time, record.time, record.vin)
-    pins = {"clk": model.clock(time, CLOCK_EDGE),
+    pins = {"clk": model.clock(time, edge),
             "rst_n": (time >= codes["release"]).astype(int),
             "long": codes["long_pin"],
             "member": codes["member_code"],

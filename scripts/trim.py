@@ -2,6 +2,7 @@
 # Offset and gain trim of the channel
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -17,10 +18,11 @@ SCRIPT = "trim"
 
 TICK = 1 / 256e3
 CHIP = 4 * TICK
-RELEASE = 10.25 * TICK
+RELEASE = 5.75 * TICK
 LEVEL_VDD = 1.8
 EDGE = 100e-9
 CHANGE = 0.75 * TICK
+UNTRIMMED_CHIPS = 127
 
 NOMINAL_GAIN = 1 / 200e-6
 GAIN_AIM = 1.0145
@@ -30,16 +32,16 @@ OFFSET_MID = 16
 OFFSET_MAX = 31
 GAIN_MID = 8
 MODEL_SEED = 1
-POINTS = [(27, [1.8]), (-40, [1.62, 1.98]), (125, [1.62, 1.98])]
+POINTS = [(27, 1.8), (-40, 1.62), (-40, 1.98), (125, 1.62), (125, 1.98)]
 TRAN_STEP = "0.5u"
 TRAN_MAX_STEP = "1u"
+CLOCK = "benches/clock.spice"
 
 
 @dataclass
 class Window:
     chips: int
     freeze: bool
-    supply: float
     offset: int
     gain: int
     role: str
@@ -50,26 +52,46 @@ class Window:
 class Plan:
     name: str
     temp: float
+    supply: float
     windows: list
     cpu_s: float = field(default=0.0, compare=False)
 
 
 @dataclass
 class Codes:
-    """Codes that the model's tester task picked, with the model's DAC step and gain."""
+    """Codes that the model's tester task picked, with the model's DAC step, gain and untrimmed window."""
     offset: int
     gain: int
     offset_step_v: float
     gain_per_s: float
+    untrimmed_v: float = 0.0
 
 
-def window_starts(plan):
+def clock_timing(root):
+    """Period and edge delay of the sequencer clock, from the testbenches' one definition."""
+    path = os.path.join(root, CLOCK)
+    try:
+        text = open(path).read()
+    except OSError:
+        raise waves.InputError(f"{path}: no clock definition") from None
+    values = {}
+    for name in ("clock_period", "clock_edge"):
+        match = re.search(rf"\b{name}=([0-9.eE+-]+)([unp]?)\b", text)
+        if not match:
+            raise waves.InputError(f"{path}: no {name}")
+        values[name] = float(match.group(1)) * {"": 1.0, "u": 1e-6, "n": 1e-9, "p": 1e-12}[match.group(2)]
+    if abs(values["clock_period"] - TICK) > 1e-6 * TICK:
+        raise waves.InputError(f"{path}: clock period {values['clock_period']:.6g} s is not the sequencer's tick")
+    return values["clock_period"], values["clock_edge"]
+
+
+def window_starts(plan, edge=0.0):
     """Chip 0, quarter 0 of every window.
 
-    The clock rises at (m + 1/2) ticks and rst_n rises a quarter tick after a
+    The clock rises edge after each tick and rst_n rises a quarter tick after a
     falling edge, so the first window starts on the next rising edge.
     """
-    first = (np.floor(RELEASE / TICK - 0.5) + 1.5) * TICK
+    first = (np.floor(RELEASE / TICK) + 1) * TICK + edge
     lengths = [w.chips * CHIP for w in plan.windows]
     return first + np.concatenate([[0.0], np.cumsum(lengths)])
 
@@ -116,7 +138,7 @@ def channel_copy(folder, root):
 
 
 def deck_text(plan, header, netlist, root, channel=None):
-    starts = window_starts(plan)
+    starts = window_starts(plan, clock_timing(root)[1])
     windows = plan.windows
     change = starts[:-1] + CHANGE
 
@@ -125,25 +147,18 @@ def deck_text(plan, header, netlist, root, channel=None):
     freeze = stepped(mode_times, [float(w.freeze) for w in windows[1:]], float(windows[0].freeze))
     long_mode = stepped(mode_times, [float(w.chips == 127) for w in windows[1:]], float(windows[0].chips == 127))
 
-    supply = stepped(change[1:], [w.supply for w in windows[1:]], windows[0].supply)
     half = [w.input_v / 2 for w in windows]
     input_p = stepped(change[1:], [0.7 + h for h in half[1:]], 0.7 + half[0])
     input_n = stepped(change[1:], [0.7 - h for h in half[1:]], 0.7 - half[0])
 
-    lines = [f"Hodra trim, {plan.name}\n",
-             f".include {header}\n",
-             f".include {netlist}\n"]
-    included = open(header).read() + open(netlist).read()
-    if "sky130_fd_sc_hd" not in included:
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        lines.append(f".include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
+    lines = [f"Hodra trim, {plan.name}\n"] + model_params.includes(header, netlist, root)
     lines += [f".include {root}/circuits/hodra_integrator.spice\n",
               f".include {channel or os.path.join(root, 'circuits', 'hodra_channel.spice')}\n",
               "\n* Measuring point\n",
               f".temp {plan.temp}\n",
-              f".param vdd={LEVEL_VDD}\n",
-              "\n* Supply, stepped in the hold quarter\n",
-              f"vsupply vdd 0 {pwl(supply)}\n",
+              f".param vdd={plan.supply:.9g}\n",
+              "\n* Supply\n",
+              "vsupply vdd 0 {vdd}\n",
               "vground vss 0 0\n",
               "\n* Sensor through 1 kOhm each side\n",
               f"vinp inp_src 0 {pwl(input_p)}\n",
@@ -157,9 +172,7 @@ def deck_text(plan, header, netlist, root, channel=None):
               "cloadp outp 0 1p\n",
               "cloadn outn 0 1p\n",
               "\n* Clock and mode pins\n",
-              f"vclk_level clk_level 0 pulse(0 1 {TICK / 2:.9g} 5n 5n {TICK / 2 - 5e-9:.9g} {TICK:.9g})\n",
-              f"bclk clk_drive 0 v=v(vdd)*v(clk_level)\n",
-              "rclk clk_drive clk 1k\n",
+              f".include {os.path.join(root, CLOCK)}\n",
               logic_source("rst_n", [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + 5e-9, 1.0)]),
               logic_source("long", long_mode),
               logic_source("freeze", freeze)]
@@ -224,7 +237,7 @@ class Record:
     def __init__(self, plan, table):
         self.plan = plan
         self.starts = window_starts(plan)
-        self.windows = waves.Windows(table, plan.name, LEVEL_VDD)
+        self.windows = waves.Windows(table, plan.name, plan.supply)
         complete = len(plan.windows)
         if self.windows.count() < complete:
             raise waves.InputError(f"{plan.name}: {self.windows.count()} windows captured, {complete} planned")
@@ -257,14 +270,19 @@ class Record:
             raise waves.InputError(f"{self.plan.name}: window {j + 1} does not run the sequence")
 
 
-def output_step(input_step, gain):
-    """DAC step at the N = 127 window output from its input-referred step.
+def window_offset(input_offset, gain, chips):
+    """Window output of an input-referred offset.
 
-    An input-referred offset reaches the output as Vos (1 + t g) after t of integration.
+    The output resets to Vos and then integrates it, so it reaches Vos (1 + t g) after t.
     """
     if gain <= 0:
-        raise waves.InputError("the window gain for the DAC step is not positive")
-    return input_step * (1 + (127 - 0.5) * CHIP * gain)
+        raise waves.InputError("the window gain for an offset is not positive")
+    return input_offset * (1 + (chips - 0.5) * CHIP * gain)
+
+
+def output_step(input_step, gain):
+    """DAC step at the N = 127 window output from its input-referred step."""
+    return window_offset(input_step, gain, 127)
 
 
 def gain_of(record, zero, dc):
@@ -302,37 +320,29 @@ def trim(simulate, sample, codes):
     waves.report("offset_step_mv", 1e3 * step)
     waves.report("offset_range_mv", 1e3 * step * OFFSET_MAX / 2)
 
-    # Hold the codes and visit the measuring points, one transient a temperature
-    # The 27 C transient opens with the untrimmed window at mid codes.
-    plans, roles = [], []
-    for temp, supplies in POINTS:
-        windows, starts = [], []
-        if temp == 27:
-            windows.append(Window(127, False, supplies[0], OFFSET_MID, GAIN_MID, "untrimmed"))
-        for index, supply in enumerate(supplies):
-            if index:
-                windows.append(Window(63, True, supply, codes.offset, codes.gain, "settle"))
-            starts.append(len(windows))
-            windows.append(Window(127, False, supply, codes.offset, codes.gain, "offset"))
-            if not sample:
-                windows.append(Window(63, True, supply, codes.offset, codes.gain, "zero"))
-                windows.append(Window(63, True, supply, codes.offset, codes.gain, "dc", DC_INPUT))
-        name = "measure_" + ("minus" if temp < 0 else "") + f"{abs(temp):g}c"
-        plans.append(Plan(name, temp, windows))
-        roles.append(starts)
-    waves.progress(SCRIPT, "measuring at " + ", ".join(f"{temp:g} C" for temp, _ in POINTS))
+    # Untrimmed window from the block runs, since the transistors agree with it
+    waves.progress(SCRIPT, f"untrimmed window of {UNTRIMMED_CHIPS} chips at mid codes, from the block runs' "
+                           "offset through the model's equation")
+    waves.report("untrimmed_mv", 1e3 * codes.untrimmed_v)
+
+    # Hold the codes and visit the measuring points, one transient each
+    plans = []
+    for temp, supply in POINTS:
+        windows = [Window(127, False, codes.offset, codes.gain, "offset")]
+        if not sample:
+            windows.append(Window(63, True, codes.offset, codes.gain, "zero"))
+            windows.append(Window(63, True, codes.offset, codes.gain, "dc", DC_INPUT))
+        name = "measure_" + ("minus" if temp < 0 else "") + f"{abs(temp):g}c_" + f"{supply:.2f}".replace(".", "v")
+        plans.append(Plan(name, temp, supply, windows))
+    waves.progress(SCRIPT, "measuring at " + ", ".join(f"{supply:g} V and {temp:g} C" for temp, supply in POINTS))
     records = run(*plans)
-    for (temp, supplies), record, starts in zip(POINTS, records, roles):
-        if temp == 27:
-            record.check_weights(0)
-            waves.report("untrimmed_mv", 1e3 * record.value(0))
-        for supply, j in zip(supplies, starts):
-            waves.progress(SCRIPT, f"point {supply:g} V, {temp:g} C")
-            record.check_weights(j)
-            waves.report("offset_mv", 1e3 * abs(record.value(j)))
-            if not sample:
-                gain = gain_of(record, j + 1, j + 2)
-                waves.report("gain_error_pct", 100 * (gain / NOMINAL_GAIN - 1))
+    for (temp, supply), record in zip(POINTS, records):
+        waves.progress(SCRIPT, f"point {supply:g} V, {temp:g} C")
+        record.check_weights(0)
+        waves.report("offset_mv", 1e3 * abs(record.value(0)))
+        if not sample:
+            gain = gain_of(record, 1, 2)
+            waves.report("gain_error_pct", 100 * (gain / NOMINAL_GAIN - 1))
 
     waves.report("cpu_s", cpu)
 
@@ -355,7 +365,9 @@ def model_codes(folder, header, netlist, root):
     offsets = [parameters[f"offset_{k}"] for k in range(OFFSET_MAX + 1)]
     step = (offsets[-1] - offsets[0]) / OFFSET_MAX
     gain = 1 / (parameters["resistance"] * parameters[f"capacitance_{found['gain_code']}"])
-    return Codes(found["offset_code"], found["gain_code"], step, gain)
+    middle = 1 / (parameters["resistance"] * parameters[f"capacitance_{GAIN_MID}"])
+    untrimmed = window_offset(parameters[f"offset_{OFFSET_MID}"], middle, UNTRIMMED_CHIPS)
+    return Codes(found["offset_code"], found["gain_code"], step, gain, untrimmed)
 
 
 def main():

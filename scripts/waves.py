@@ -32,6 +32,16 @@ def progress(script, message):
     print(f"{script}: {message}", flush=True)
 
 
+def kit_root():
+    """The PDK's folder from PDK_ROOT, which must hold sky130A."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise InputError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    if not os.path.isdir(os.path.join(root, "sky130A")):
+        raise InputError(f"PDK_ROOT ({root}) holds no sky130A")
+    return root
+
+
 def _is_number(text):
     try:
         float(text)
@@ -219,8 +229,9 @@ class Windows:
         return sum(w * (self.integral(b) - self.integral(a)) for a, b, w in self.segments(start, stop))
 
     def span(self, k):
-        if k < 2:
-            raise InputError(f"{self.path}: window {k} has no capture before it, so its ideal is unknown")
+        # Window 1 starts at the record's start, because the mixer stays open from reset to its first chip
+        if k == 1:
+            return self.time[0], self.capture(1)
         return self.capture(k - 1), self.capture(k)
 
     def ideal(self, k):

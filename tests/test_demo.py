@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import demo  # noqa: E402
 import waves  # noqa: E402
 
-ROLES = ["--gain-zero", "2", "--gain-dc", "3", "--zero", "4", "--tones", "5,6,7,8"]
+ROLES = ["--gain-zero", "1", "--gain-dc", "2", "--zero", "3", "--tones", "4,5,6,7"]
 
 
 @pytest.fixture(scope="module")
@@ -44,38 +44,38 @@ def test_table_and_plot_from_known_record(tmp_path, known_record):
 
     # Ideal and error of each window, in mV
     rows = table_rows(result.stdout)
-    assert sorted(rows) == [5, 6, 7, 8]
-    tone = GAIN * ideals[3:7] * 1e3
-    for k, target, error in zip(range(5, 9), tone, ERRORS):
+    assert sorted(rows) == [4, 5, 6, 7]
+    tone = GAIN * ideals[2:6] * 1e3
+    for k, target, error in zip(range(4, 8), tone, ERRORS):
         measured, ideal, difference = rows[k]
         assert ideal == pytest.approx(target, abs=2e-3)
         assert difference == pytest.approx(target * error, abs=2e-3)
-    assert rows[7][2] > 1.0 and rows[6][2] < -0.3
+    assert rows[6][2] < -1.0 and rows[5][2] > 0.3
     assert "two-tone error = " in result.stdout
 
     # Plot after the table
     image = tmp_path / "out" / "windows.png"
     assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-    assert result.stdout.index("| 8 |") < result.stdout.index("plot written")
+    assert result.stdout.index("| 7 |") < result.stdout.index("plot written")
 
 
 def test_table_rows_follow_the_figures():
     print("errors of opposite sign in both orders")
     figures = {"zero_window_v": 0.004, "error_pct": 1.0,
-               "window5_v": 0.104, "window5_ideal_v": 0.1, "window6_v": -0.196, "window6_ideal_v": -0.2,
-               "window7_v": 0.014, "window7_ideal_v": 0.0, "window8_v": 0.004, "window8_ideal_v": 0.01}
+               "window4_v": 0.104, "window4_ideal_v": 0.1, "window5_v": -0.196, "window5_ideal_v": -0.2,
+               "window6_v": 0.014, "window6_ideal_v": 0.0, "window7_v": 0.004, "window7_ideal_v": 0.01}
     rows = demo.window_table(figures, ROLES)
-    assert [row[0] for row in rows] == [5, 6, 7, 8]
+    assert [row[0] for row in rows] == [4, 5, 6, 7]
     assert [row[3] for row in rows] == pytest.approx([0.0, 0.0, 0.01, -0.01])
-    del figures["window6_ideal_v"]
-    with pytest.raises(waves.InputError, match="window6_ideal_v"):
+    del figures["window5_ideal_v"]
+    with pytest.raises(waves.InputError, match="window5_ideal_v"):
         demo.window_table(figures, ROLES)
 
 
 @pytest.mark.parametrize("damage, message", [
     ("absent", "no such file"),
     ("garbled", "not a number"),
-    ("truncated", "window 8 needed"),
+    ("truncated", "window 7 needed"),
 ])
 def test_bad_record_fails(tmp_path, known_record, damage, message):
     print(f"record {damage}")
@@ -89,8 +89,38 @@ def test_bad_record_fails(tmp_path, known_record, damage, message):
     result = run_script("demo.py", "--record", str(record), "--out", str(tmp_path / "out"))
     assert result.returncode != 0
     assert message in result.stderr
-    assert "| 5 |" not in result.stdout
+    assert "| 4 |" not in result.stdout
     assert not (tmp_path / "out" / "windows.png").exists()
+
+
+@pytest.mark.parametrize("damage", ["absent", "garbled"])
+def test_bad_record_keeps_the_last_plot(tmp_path, known_record, damage):
+    print(f"good record, then a {damage} one into the same folder")
+    good = tmp_path / "good.txt"
+    good.write_text(known_record[0])
+    out = tmp_path / "out"
+    assert run_script("demo.py", "--record", str(good), "--out", str(out)).returncode == 0
+    image = out / "windows.png"
+    before = image.read_bytes()
+    bad = tmp_path / "bad.txt"
+    if damage == "garbled":
+        lines = known_record[0].splitlines(keepends=True)
+        lines[40] = lines[40].replace("e", "x", 1)
+        bad.write_text("".join(lines))
+    result = run_script("demo.py", "--record", str(bad), "--out", str(out))
+    assert result.returncode != 0
+    assert image.read_bytes() == before
+    assert not (out / "windows.partial.png").exists()
+
+
+def test_table_columns_match_the_plot(capsys):
+    print("measured 104 mV with a 4 mV zero window against a 100 mV ideal")
+    demo.print_table([(4, 0.104, 0.1, 0.0), (5, -0.196, -0.2, 0.0)], 0.004, 0.0, model=[0.105, -0.197])
+    lines = capsys.readouterr().out.splitlines()
+    header = next(index for index, line in enumerate(lines) if line.startswith("| Window"))
+    assert "Measured less zero (mV)" in lines[header]
+    assert lines[header + 2] == "| 4 | 100.000 | 100.000 | +0.000 | +1.000 |"
+    assert lines[header + 3] == "| 5 | -200.000 | -200.000 | +0.000 | -1.000 |"
 
 
 def test_roles_come_from_the_bench(tmp_path):

@@ -26,6 +26,8 @@ def write_parameters(path, **changes):
     values.update({f"capacitance_{k}": c for k, c in enumerate(CAPACITANCE)})
     values.update({f"offset_{k}": v for k, v in enumerate(OFFSET)})
     values.update(changes)
+    for k in range(8):
+        values.setdefault(f"swing_gain_{k}", values["ota_gain"])
     with open(path, "w") as handle:
         handle.write("# test parameters\n")
         for name, value in values.items():
@@ -120,6 +122,34 @@ def test_finite_gain_leak(tmp_path):
             expected = gain * drive * (1 - decay) + OFFSET[code] * decay
             print(f"  A0 {gain:g}: {value:.6f} V, expected {expected:.6f} V")
             assert value == pytest.approx(expected, rel=2e-3)
+
+
+def test_gain_falls_toward_full_scale(tmp_path):
+    print("80 mV frozen N = 127 windows, A0 1e12 at rest and 400 at +-0.4 V and beyond")
+    params = write_parameters(tmp_path / "params.txt", ota_gain=1e12,
+                              **{f"swing_gain_{k}": 400.0 for k in range(8)})
+    levels = [0.08, -0.08, 0.01]
+    rows = model.simulate(params, model.Record([model.Window(127, True, 0, 12, 8, v) for v in levels]),
+                          noise=False, folder=tmp_path)
+    tau = 4e6 * CAPACITANCE[8]
+
+    # Reference: the same equation stepped finely, 1/A linear from 0 to 0.2 V and 400 beyond
+    def inverse_gain(v):
+        return min(abs(v), 0.2) / 0.2 / 400.0 + 1e-12
+
+    for value, level in zip(rows["vout"], levels):
+        drive = level + OFFSET[12]
+        v, steps = OFFSET[12], 200000
+        dt = integration_time(127) / steps
+        for _ in range(steps):
+            v += dt * (drive - v * inverse_gain(v)) / tau
+        print(f"  {level * 1e3:+.0f} mV: {value:.6f} V, reference {v:.6f} V")
+        assert value == pytest.approx(v, rel=2e-4)
+    # The full-scale windows compress by about 1.2%, the 10 mV window by far less
+    ideal = [(level + OFFSET[12]) * integration_time(127) / tau + OFFSET[12] for level in levels]
+    compression = [1 - value / target for value, target in zip(rows["vout"], ideal)]
+    assert 0.008 < compression[0] < 0.02 and 0.008 < compression[1] < 0.02
+    assert compression[2] < compression[0] / 2
 
 
 def test_saturation(tmp_path):

@@ -57,4 +57,4 @@ def test_written_file_holds_every_name_once(tmp_path):
     rows = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
     assert [name for name, _ in rows] == model_params.NAMES
     assert [float(value) for _, value in rows] == [params[name] for name in model_params.NAMES]
-    assert len(model_params.NAMES) == 1 + 16 + 1 + 32 + 2
+    assert len(model_params.NAMES) == 1 + 16 + 1 + 32 + 2 + 8

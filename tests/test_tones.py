@@ -7,7 +7,7 @@ from test_waves import TICK, VDD, figures, make_record, run_script
 
 GAIN = 5000.0
 OFFSET = 0.004
-ROLES = ["--gain-zero", "2", "--gain-dc", "3", "--zero", "4", "--tones", "5,6,7,8"]
+ROLES = ["--gain-zero", "1", "--gain-dc", "2", "--zero", "3", "--tones", "4,5,6,7"]
 ERRORS = np.array([0.02, -0.01, 0.03, 0.0])
 
 
@@ -37,20 +37,20 @@ class Bench:
 def build(path, errors=ERRORS, sign=1.0, swap_mixer=False, tone_windows=4):
     rng = np.random.default_rng(3)
     running = [list(rng.choice([-1, 1], 63)) for _ in range(1 + tone_windows)]
-    chips = [[1] * 63, [1] * 63, [1] * 63] + running
+    chips = [[1] * 63, [1] * 63] + running
     source = Bench()
 
     # Place the DC and the tones on their windows
     start = 5 * TICK
     length = 63 * 4 * TICK
     capture = [start + k * length + TICK / 64 + TICK / 2 for k in range(len(chips) + 1)]
-    source.dc = (capture[2], capture[3])
-    source.tone_start = capture[4]
+    source.dc = (capture[1], capture[2])
+    source.tone_start = capture[3]
 
     # Window values from the exact ideals, before they are known
     _, ideals = make_record(path, chips, source, [0.0] * len(chips))
-    values = [OFFSET, OFFSET, OFFSET + GAIN * ideals[1], OFFSET + GAIN * ideals[2]]
-    values += list(OFFSET + GAIN * ideals[3:3 + tone_windows] * (1 + errors[:tone_windows]))
+    values = [OFFSET, OFFSET + GAIN * ideals[0], OFFSET + GAIN * ideals[1]]
+    values += list(OFFSET + GAIN * ideals[2:2 + tone_windows] * (1 + errors[:tone_windows]))
     values = [sign * value for value in values]
     make_record(path, chips, source, values, swap_mixer=swap_mixer)
     return ideals
@@ -66,13 +66,13 @@ def test_known_error_and_gain(tmp_path):
     values = figures(result.stdout)
     assert values["gain_per_s"] == pytest.approx(GAIN, rel=1e-4)
     assert values["zero_window_v"] == pytest.approx(OFFSET, rel=1e-4)
-    tone = GAIN * ideals[3:7]
+    tone = GAIN * ideals[2:6]
     expected = 100 * np.sqrt(np.mean((tone * ERRORS) ** 2)) / np.sqrt(np.mean(tone ** 2))
     assert values["error_pct"] == pytest.approx(expected, rel=1e-3)
     assert 1.0 < expected < 3.0
-    for k, target in zip(range(5, 9), tone):
+    for k, target in zip(range(4, 8), tone):
         assert values[f"window{k}_ideal_v"] == pytest.approx(target, rel=1e-4)
-    assert values["window7_v"] == pytest.approx(OFFSET + tone[2] * 1.03, rel=1e-4)
+    assert values["window6_v"] == pytest.approx(OFFSET + tone[2] * 1.03, rel=1e-4)
 
 
 def test_doubled_error_doubles_the_figure(tmp_path):
@@ -106,8 +106,8 @@ def test_model_agreement(tmp_path):
     path = str(tmp_path / "waves.txt")
     build(path)
     result = run_script("tones.py", "--waves", path, "--vdd", "1.8", *ROLES)
-    measured = [figures(result.stdout)[f"window{k}_v"] for k in range(5, 9)]
-    lines = ["window vout"] + [f"{k} {1.015 * value:.12e}" for k, value in zip(range(5, 9), measured)]
+    measured = [figures(result.stdout)[f"window{k}_v"] for k in range(4, 8)]
+    lines = ["window vout"] + [f"{k} {1.015 * value:.12e}" for k, value in zip(range(4, 8), measured)]
     model = tmp_path / "model.txt"
     model.write_text("\n".join(lines) + "\n")
     result = run_script("tones.py", "--waves", path, "--vdd", "1.8", "--model", str(model), *ROLES)
@@ -116,7 +116,7 @@ def test_model_agreement(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("window vout\n5 0.1\n6 0.1\n7 0.1\n", "no model value for window 8"),
+    ("window vout\n4 0.1\n5 0.1\n6 0.1\n", "no model value for window 7"),
     ("window vout\n5 0.1\n5 0.1\n6 0.1\n7 0.1\n8 0.1\n", "appears twice"),
     ("window value\n5 0.1\n6 0.1\n7 0.1\n8 0.1\n", "missing column vout"),
     ("window vout\n5.5 0.1\n6 0.1\n7 0.1\n8 0.1\n", "not an integer"),
@@ -138,14 +138,14 @@ def test_too_few_windows_fail(tmp_path):
     build(path, tone_windows=3)
     result = run_script("tones.py", "--waves", path, "--vdd", "1.8", *ROLES)
     assert result.returncode != 0
-    assert "window 8 needed" in result.stderr
+    assert "window 7 needed" in result.stderr
     assert "error_pct" not in result.stdout
 
 
 @pytest.mark.parametrize("arguments, message", [
     (["--vdd", "1.8", "--waves", "absent.txt"], "no such file"),
     (["--waves", "WAVES"], "no supply"),
-    (["--vdd", "3.6", "--waves", "WAVES"], "window 8 needed"),
+    (["--vdd", "3.6", "--waves", "WAVES"], "window 7 needed"),
     (["--vdd", "1.8"], "SIGNOFF_DIR is not set"),
 ])
 def test_missing_inputs_fail(tmp_path, arguments, message):
@@ -159,10 +159,9 @@ def test_missing_inputs_fail(tmp_path, arguments, message):
 
 
 @pytest.mark.parametrize("roles, message", [
-    (["--gain-zero", "1", "--gain-dc", "3", "--zero", "4", "--tones", "5,6,7,8"], "window 1"),
-    (["--gain-zero", "2", "--gain-dc", "3", "--zero", "5", "--tones", "5,6,7,8"], "two roles"),
-    (["--gain-zero", "2", "--gain-dc", "4", "--zero", "3", "--tones", "5,6,7,8"], "crossed chip"),
-    (["--gain-zero", "2", "--gain-dc", "3", "--zero", "4", "--tones", "5,x"], "not a list"),
+    (["--gain-zero", "1", "--gain-dc", "2", "--zero", "4", "--tones", "4,5,6,7"], "two roles"),
+    (["--gain-zero", "1", "--gain-dc", "3", "--zero", "2", "--tones", "4,5,6,7"], "crossed chip"),
+    (["--gain-zero", "1", "--gain-dc", "2", "--zero", "3", "--tones", "4,x"], "not a list"),
 ])
 def test_bad_roles_fail(tmp_path, roles, message):
     path = str(tmp_path / "waves.txt")

@@ -30,7 +30,7 @@ def test_deck_parameters_follow_the_deck():
     codes = tones_bench.deck_parameters(DECK)
     assert (codes["long_pin"], codes["member_code"], codes["offset_code"], codes["gain_code"]) == (0, 2, 16, 6)
     assert codes["release"] == pytest.approx(21.5025e-6, rel=1e-9)
-    assert codes["thaw"] == pytest.approx(2092.19e-6, rel=1e-9)
+    assert codes["thaw"] == pytest.approx(1107.815e-6, rel=1e-9)
 
 
 def test_deck_without_its_sources_fails():
@@ -38,6 +38,13 @@ def test_deck_without_its_sources_fails():
         tones_bench.deck_parameters(DECK.replace(".param", "* param"))
     with pytest.raises(waves.InputError, match="not in the form"):
         tones_bench.deck_parameters(DECK.replace("vfreeze freeze 0 pwl", "vfreeze freeze 0 dc"))
+
+
+def test_clock_phase_from_the_first_capture():
+    print("clock phase from captures half a tick after a rising edge, on either side of a tick")
+    tick = 1 / 256e3
+    assert tones_bench.clock_phase(Record([6 * tick + tick / 2 + 4e-9])) == pytest.approx(4e-9, abs=1e-12)
+    assert tones_bench.clock_phase(Record([9 * tick + 3e-9])) == pytest.approx(tick / 2 + 3e-9, abs=1e-12)
 
 
 def test_model_windows_take_the_record_numbers(tmp_path):

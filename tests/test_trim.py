@@ -79,8 +79,8 @@ class FakeChannel:
             cross[inside] = np.where(weight < 0, 1.8, 0.0)
 
             # Integrate offset slope and input
-            gain = self.gain(window.gain, plan.temp, window.supply)
-            slope = self.offset_slope(window.offset, plan.temp, window.supply)
+            gain = self.gain(window.gain, plan.temp, plan.supply)
+            slope = self.offset_slope(window.offset, plan.temp, plan.supply)
             elapsed = time[inside] - begin
             steps = np.concatenate([[0.0], np.cumsum(weight[:-1] * window.input_v * STEP)])
             vout[inside] = gain * steps + slope * elapsed + (self.shift if window.freeze else 0.0)
@@ -100,7 +100,7 @@ def gain_errors(output):
     return [float(line.split(" = ")[1]) for line in output.splitlines() if line.startswith("gain_error_pct")]
 
 
-CODES = trim.Codes(offset=19, gain=7, offset_step_v=-0.4e-3, gain_per_s=5000.0)
+CODES = trim.Codes(offset=19, gain=7, offset_step_v=-0.4e-3, gain_per_s=5000.0, untrimmed_v=-7.5e-3)
 
 
 def run_trim(channel, sample=False, capsys=None, codes=CODES):
@@ -109,24 +109,53 @@ def run_trim(channel, sample=False, capsys=None, codes=CODES):
 
 
 def test_codes_and_untrimmed_window_are_reported(capsys):
-    print("fake channel with its offset zero at code 19.3, trimmed to 19 and 7")
+    print("fake channel trimmed to 19 and 7, untrimmed window given by the block runs")
     channel = FakeChannel()
     values = figures(run_trim(channel, capsys=capsys))
     assert values["offset_code"] == 19
     assert values["gain_code"] == 7
+    assert values["untrimmed_mv"] == pytest.approx(-7.5)
+    assert all(window.role != "untrimmed" for plan in channel.plans for window in plan.windows)
 
-    # The untrimmed window runs at the mid codes, 3.3 codes from the zero
-    assert values["untrimmed_mv"] == pytest.approx(
-        1e3 * channel.slope * (19.3 - 16) * (127 * CHIP - 2 * TICK), rel=2e-3)
-    first = channel.plans[[plan.name for plan in channel.plans].index("measure_27c")].windows[0]
-    assert (first.offset, first.gain, first.role) == (trim.OFFSET_MID, trim.GAIN_MID, "untrimmed")
+
+def test_untrimmed_window_from_an_input_offset():
+    print("1 mV and -2 mV input offsets over 127 and 63 chips at 1/200 us")
+    assert trim.window_offset(1e-3, 5000.0, 127) == pytest.approx(1e-3 * 10.8828125, rel=1e-9)
+    assert trim.window_offset(-2e-3, 5000.0, 63) == pytest.approx(-2e-3 * (1 + 62.5 * 0.078125), rel=1e-9)
+    with pytest.raises(waves.InputError, match="not positive"):
+        trim.window_offset(1e-3, -5000.0, 127)
 
 
 def test_every_measured_window_holds_the_given_codes(capsys):
     channel = FakeChannel()
     run_trim(channel, capsys=capsys, codes=trim.Codes(11, 3, 0.4e-3, 5000.0))
-    held = [(w.offset, w.gain) for plan in channel.plans for w in plan.windows if w.role != "untrimmed"]
+    held = [(w.offset, w.gain) for plan in channel.plans for w in plan.windows]
     assert held and all(pair == (11, 3) for pair in held)
+
+
+def test_each_point_is_its_own_transient(capsys):
+    print("five plans, one a point, each at its own supply and temperature")
+    channel = FakeChannel()
+    run_trim(channel, capsys=capsys)
+    assert [(plan.temp, plan.supply) for plan in channel.plans] == trim.POINTS
+    assert [window.role for window in channel.plans[0].windows] == ["offset", "zero", "dc"]
+    assert len({plan.name for plan in channel.plans}) == 5
+
+
+def test_clock_timing_comes_from_the_clock_file(tmp_path):
+    print("clock period and edge from the testbenches' clock definition")
+    period, edge = trim.clock_timing(ROOT)
+    assert period == pytest.approx(TICK, rel=1e-9)
+    assert edge == pytest.approx(2.5e-9, rel=1e-9)
+    (tmp_path / "benches").mkdir()
+    with pytest.raises(waves.InputError, match="no clock definition"):
+        trim.clock_timing(str(tmp_path))
+    (tmp_path / "benches" / "clock.spice").write_text(".param clock_period=7.8125u clock_edge=2.5n\n")
+    with pytest.raises(waves.InputError, match="not the sequencer's tick"):
+        trim.clock_timing(str(tmp_path))
+    (tmp_path / "benches" / "clock.spice").write_text(".param clock_period=3.90625u\n")
+    with pytest.raises(waves.InputError, match="no clock_edge"):
+        trim.clock_timing(str(tmp_path))
 
 
 def test_points_are_reported_in_order(capsys):
@@ -164,13 +193,13 @@ def test_sample_measures_offset_only(capsys):
     assert sum(line.startswith("offset_mv") for line in values) == 5
     assert sum(line.startswith("untrimmed_mv") for line in values) == 1
     assert all(window.input_v == 0 for plan in channel.plans for window in plan.windows)
-    assert sorted(plan.name for plan in channel.plans) == ["measure_125c", "measure_27c", "measure_minus40c"]
+    assert [[window.chips for window in plan.windows] for plan in channel.plans] == [[127]] * 5
 
 
 def test_cpu_time_is_reported(capsys):
     values = figures(run_trim(FakeChannel(), capsys=capsys))
-    assert values["measure_27c_cpu_s"] == 1.5
-    assert values["cpu_s"] == pytest.approx(1.5 * 3)
+    assert values["measure_27c_1v80_cpu_s"] == 1.5
+    assert values["cpu_s"] == pytest.approx(1.5 * 5)
 
 
 def test_late_sequencer_fails(capsys):
@@ -184,7 +213,7 @@ def test_late_sequencer_fails(capsys):
 
 def test_crossed_chip_in_frozen_window_fails():
     def crossed(plan, table):
-        if plan.name == "measure_27c":
+        if plan.name == "measure_27c_1v80":
             table["straight"], table["cross"] = table["cross"].copy(), table["straight"].copy()
     with pytest.raises(waves.InputError, match="crossed chip"):
         trim.trim(FakeChannel(tamper=crossed), False, CODES)
@@ -203,21 +232,26 @@ def test_dead_offset_dac_fails():
 
 def test_deck_text_follows_the_plan(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text(".temp -40\n.param vdd=1.62\n")
+    header.write_text(".temp 27\n.param vdd=1.8\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
-    plan = trim.Plan("measure_minus40c", -40, [
-        trim.Window(127, False, 1.62, 19, 7, "offset"),
-        trim.Window(63, True, 1.98, 19, 7, "settle")])
+    plan = trim.Plan("measure_minus40c_1v62", -40, 1.62, [
+        trim.Window(127, False, 19, 7, "offset"),
+        trim.Window(63, True, 19, 7, "dc", 0.02)])
     text = trim.deck_text(plan, str(header), str(netlist), ROOT)
     lines = text.splitlines()
     assert lines[0].startswith("Hodra trim")
-    assert lines.index(f".include {header}") < lines.index(".temp -40")
-    assert ".param vdd=1.8" in lines
+    assert lines.index(f".include {header}") < lines.index(".temp -40") < lines.index(".param vdd=1.62")
+    assert "vsupply vdd 0 {vdd}" in lines
     assert "set num_threads=1" in lines
-    supply = next(line for line in lines if line.startswith("vsupply"))
-    change = trim.window_starts(plan)[1] + trim.CHANGE
-    assert f"{change:.9g} 1.62 {change + trim.EDGE:.9g} 1.98" in supply
+    assert f".include {os.path.join(ROOT, 'benches', 'clock.spice')}" in lines
+    assert not any(line.startswith("vclk") for line in lines)
+
+    # The 20 mV input steps in during the hold quarter of the second window
+    change = trim.window_starts(plan, 2.5e-9)[1] + trim.CHANGE
+    source = next(line for line in lines if line.startswith("vinp "))
+    assert f"{change:.9g} 0.7 {change + trim.EDGE:.9g} 0.71" in source
+
     # Code 19 is 10011 on offset4..offset0
     levels = {line.split()[0]: line.split()[3] for line in lines if line.startswith("voffset")}
     assert [levels[f"voffset{bit}_level"] for bit in range(5)] == ["dc"] * 5
@@ -245,7 +279,7 @@ def test_ngspice_failure_stops_the_trim(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     runner = trim.Ngspice(str(tmp_path), str(header), str(netlist), ROOT)
-    plan = trim.Plan("measure_27c", 27, [trim.Window(63, True, 1.8, 16, 8, "check")])
+    plan = trim.Plan("measure_27c", 27, 1.8, [trim.Window(63, True, 16, 8, "check")])
     with pytest.raises(waves.InputError, match="ngspice failed on measure_27c"):
         runner(plan)
     assert (tmp_path / "measure_27c.log").exists()

@@ -263,12 +263,15 @@ def test_chip_weights_follow_straight_and_cross(tmp_path):
     assert [record.ideal(k) for k in (2, 3)] == pytest.approx(list(-ideals), rel=1e-5)
 
 
-def test_window_one_has_no_ideal(tmp_path):
+def test_window_one_spans_from_the_record_start(tmp_path):
+    print("window 1 integrates from the record's start, where the mixer is open")
     path = str(tmp_path / "waves.txt")
-    make_record(path, [[1] * 63] * 2, Constant(0.01), [0.1, 0.2])
+    chips = [1] * 40 + [-1] * 23
+    make_record(path, [chips, [1] * 63], Constant(0.01), [0.1, 0.2])
     record = waves.Windows(waves.read_table(path), path, VDD)
-    with pytest.raises(waves.InputError, match="no capture before it"):
-        record.ideal(1)
+    expected = 0.01 * ((40 - 0.5) - 23) * CHIP
+    assert record.ideal(1) == pytest.approx(expected, rel=1e-5)
+    assert record.weights(1) == {-1, 0, 1}
     with pytest.raises(waves.InputError, match="falling edges"):
         record.value(3)
 
