@@ -40,7 +40,7 @@ xdns ncas vbnc vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=20 ad=0.73 as=0.73 pd=5.6
 
 * dac bias, 31 units at two thirds of ibias
 * The diode's copies share one draw, which only scales every step alike, and the trim measures
-* the steps it uses.
+* the steps it uses. The layout draws the copies as 31 fingers around the replica's four.
 xmd1 vbd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmd2 vbd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xdd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=31 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -48,12 +48,16 @@ xdd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=31 ad=0.29 as=0.29 pd
 * sink replica at 1/4
 * It carries a quarter of the tail's half, of a branch and of the DAC's common-mode share, so
 * ctl equals vbcm when the output common mode sits at vcm. Its pmos cascode matches the drain
-* voltage of the OTA's sources.
+* voltage of the OTA's sources. Its two cascodes are written as the fingers that the layout
+* draws, because the kit's models bin by finger width.
 xrt rsrc vbt vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=4.4 as=4.4 pd=30.6 ps=30.6
 xrp rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xrk vbcm vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=4 ad=10.9 as=10.9 pd=76 ps=76
+xrka vbcm vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=3.6 as=3.6 pd=26 ps=26
+xrkb vbcm vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=3.6 as=3.6 pd=26 ps=26
+xrkc vbcm vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=4 ad=3.6 as=3.6 pd=26 ps=26
 xrd vbcm vbd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 m=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xrc vbcm vbnc rfold vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=5.8 as=5.8 pd=41 ps=41
+xrca vbcm vbnc rfold vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xrcb vbcm vbnc rfold vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xrs rfold vbcm rsinkt vss sky130_fd_pr__nfet_01v8 w=21.5 l=4 ad=3.1 as=3.1 pd=22.5 ps=22.5
 xrm rsinkt vbcm rsink vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22.5 ps=22.5
 xrss rsink vbcm vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22.5 ps=22.5
