@@ -87,9 +87,11 @@ RECORD_CORNERS := tt slow fast
 
 model-records: all venv
 	@for corner in $(RECORD_CORNERS); do \
-	  echo "model-records: $$corner"; \
-	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim records/hodra.toml records --corner $$corner \
-	    --out build/records/$$corner || exit 1; \
+	  for bench in records records_hot; do \
+	    echo "model-records: $$bench at $$corner"; \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim records/hodra.toml $$bench --corner $$corner \
+	      --out build/records/$$bench/$$corner || exit 1; \
+	  done; \
 	done
 
 # datasheet plots in doc/ and its table of rows, from the last whole run of signoff/hodra.toml

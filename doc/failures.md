@@ -190,3 +190,54 @@ every plot of a session with one counter, so after two operating points and sixt
 was noise17. A single-frequency noise run also gives a scalar that cannot be indexed. The deck now takes
 `setplot previous` after the swept run, whose integrated plot is the current one, and reads the
 single-frequency density as it is.
+
+## The event clock crashed Icarus
+To save the step cuts at each corner of the analog clock, the clock was fed to the sequencer as an
+XSPICE event source (d_osc), straight into the d_cosim input. A 330 us slice of the power deck at tt took
+2,463 time points at a 1 us cap and 2,722 at 0.5 us, against 4,230 with the pulse source, and the
+whole 2,010 us deck ran. The trim and tones transients then failed. In the trim runs at tt, 35 of 45
+ngspice processes ended with a segmentation fault inside Icarus's shim (gdb: `output_cb` calling
+`vpi_remove_cb` on a stop callback that had already run), and the tones deck printed "time reversal" from
+the shim, because an analog step that the co-simulator had already been told of was rejected and redone
+earlier. Every deck therefore keeps the pulse clock through 1 kOhm, defined once in
+`benches/clock.spice`, and the time was saved elsewhere (README, Simulation time).
+
+## Conditional netlists break the PDK's parameters
+The first way to choose the clock source put `.if (clock_events == 1)` in the channel and the fixture.
+Under the sign-off tool's `ngbehavior=hsa`, any `.if` in the deck made ngspice report the PDK's model
+parameters (rrdl, cp1f and others) as undefined and stop, while the same deck without it ran. The clock
+source is chosen by which file a deck includes instead.
+
+## A lost clock breakpoint moves the chip edges
+In the tones deck at tt, from about 4.9 ms on, ngspice stepped from a clock tick straight to 100 ns after
+it without stopping at the end of the 5 ns ramp, so the bridge saw each clock edge up to 100 ns late and
+the mixer's edges in windows 6 and 7 moved by 96 ns. The transistors and their ideal, which is read from
+the recorded edges, agree, but the model clocks its sequence on time, so its windows 6 and 7 differ by
+about 0.5% and the model agreement rose from 0.061% to 0.37% of the rms (limit 4%). A bare clock, bridge
+and buffer deck run for 8 ms lost no breakpoint, so the cause inside the channel's deck was not found.
+
+## OTA headroom at full scale
+The first re-bias for full-scale headroom kept the cascodes at L = 2 um and dropped the rest gain to 68.8
+dB at slow (schematic), so the cascodes went to L = 4 um. With 120 um cascodes and the 1.8 times wider
+L = 20 and 20 um sinks, the folding nodes carried 2.65 pF instead of 0.81 pF (ff, 125 C, schematic) and the
+differential loop margin at fast fell to 49 degrees (extracted). Sinks built as L = 4, 18 and 18 um stacks
+and NMOS cascodes of 60/2 brought the folding nodes to 0.89 pF and the margin to 69 degrees. Every device
+then stays saturated at full scale, but the incremental gain there falls to 55.7 to 58.1 dB at 125 C,
+because the cascode on the low output keeps a gm/gds of only 17 (11 on the high side). That row stands
+in `signoff/pending` after this first attempt.
+
+## Node capacitance probes
+The OTA's node-capacitance deck first read 119 fF, because the fixture's `vsig` carries `ac 1` and the OTA
+amplified it into the probed node. The deck now sets that source's AC magnitude to zero and measures at 1
+GHz, where the current is almost purely capacitive. Inside a `foreach`, ngspice read
+`alter @vdrive_$node[acmag]` as list indexing, so the alters silently did nothing, and the loop is
+unrolled.
+
+## Layout rules met on the new cells
+Magic flagged LU.2 and LU.3 (diffusion more than 15 um from a tap) once the OTA's cascodes grew taller,
+and in the DAC's 41 um wide unit islands, so both cells gained tap columns or a tap bar across the
+array's centre. In the DAC, a tap bar crossing its ring put two contact rows too close (mcon.2, ct.2), and
+bars that stopped at the ring's diffusion left li and met1 gaps under the spacing rule. The bars now keep
+their contacts 0.5 um from their ends and run to the ring's centreline. The DAC's vbd vias stuck out past
+the generator's gate met1 and got a pad under each via. The OTA's vdd buses ended 0.02 um short of the
+moved ring's vias, and its split cascode output buses failed LVS until both were extended.
