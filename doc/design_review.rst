@@ -2,9 +2,11 @@ Design review findings
 ======================
 
 The channel plan was reviewed before design work, by reading and hand calculation against the
-specification and the kit's model files. A second review of the plan added the cases S1 to S3. Each row
-gives the failing case, its severity, the fix now in the design, and the bench, test or run that covers it.
-Where the covering test is not built yet, the row says so, and the part stands in ``signoff/pending``.
+specification and the kit's model files. A second review of the plan added the cases S1 to S3, the review
+of the first cut C1 to C5, the review of the drawn core D1 to D4 and N1 to N3, and the review of the
+changes for cost, headroom and the last drawn cells P1 to P6. Each row gives the failing case, its
+severity, the fix now in the design, and the bench, test or run that covers it. Where the covering test
+is not built yet or a figure is still missed, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -57,12 +59,11 @@ Where the covering test is not built yet, the row says so, and the part stands i
      - A transistor-level trim of 20 windows of 127 chips per run broke the CI time.
      - high
      - The trim's codes come from the real-number model's tester task, whose parameters come from about a
-       minute of block runs of the same corner or sample. The transistors measure only the untrimmed window
-       and the five points, in one transient for each temperature with the supply stepped inside it.
-     - The trim bench. A corner's run took 41 to 42 CPU-minutes in the whole sign-off run (47 to 49 with
-       the transistor search) and 30 alone. One 127-chip window at tt still takes 170 s of CPU against the
-       60 s planned, and the whole run 59 minutes on 8 cores (README, Simulation time). These aims are
-       still missed.
+       minute of block runs of the same corner or sample. The transistors measure only the five points, each
+       in a transient of its own, and the untrimmed window comes from the block runs.
+     - The trim bench. Each of the five points is now a transient of its own, with no untrimmed or settle
+       window (P1). README, Simulation time, gives a corner's and a sample's run from the whole sign-off
+       run: <<r5_trim>>.
    * - R6
      - The trim bench never combined 1.62 V with -40 C or either supply with 125 C.
      - medium
@@ -72,7 +73,8 @@ Where the covering test is not built yet, the row says so, and the part stands i
      - In reset the tail keeps only 0.11 to 0.19 V at slow, 1.62 V, -40 C.
      - medium
      - One-device tail with Vdsat of at most 80 mV, the pair's wells tied to its sources, a wide pair.
-     - The reset bench prints the tail's Vsd - Vdsat at slow: 163 mV at -40 C with the OTA extracted.
+     - The reset bench prints the tail's Vsd - Vdsat at slow, with Vdsat read from a bench-level copy of one
+       tail unit (P2): <<r7_headroom>> mV at -40 C with the OTA extracted.
    * - R8
      - At code 15 with the capacitors high, a 10 kOhm reset switch leaves 4.5 mV after a full-scale window
        and 7.8 mV after an overload.
@@ -143,7 +145,7 @@ Where the covering test is not built yet, the row says so, and the part stands i
      - The steps were counted by cause. ngspice cuts trtol to 1 in a circuit with XSPICE devices, and the
        benches set ``xtrtol`` back to 7. The trim bench runs its three temperatures side by side.
      - The README's simulation time table gives steps a chip and CPU time before and after, and the whole
-       sign-off's CPU and wall time.
+       sign-off's CPU and wall time. Still open after the further cuts of P1 to P6: <<c3_status>>
    * - C4
      - The power row leaves out the sequencer's own gates.
      - low
@@ -157,3 +159,107 @@ Where the covering test is not built yet, the row says so, and the part stands i
      - The OTA's sources and sinks and every DAC unit are instances of their own, as the layout draws them.
      - The mismatch run of the trim bench on the corrected netlist, with the drawn cells extracted: the
        untrimmed spread fell from 35.9 to 22.9 mV at 3 sigma over the eight samples.
+   * - D1
+     - With the outputs at 0.4 and 1.2 V (full scale) at 1.62 V and 125 C, the OTA's cascodes left
+       saturation (-91 and -98 mV at ss), and a full-scale window at ss, 125 C fell 0.20% below four times
+       the 20 mV window. No row saw it, and the model held one A0.
+     - medium
+     - The sinks are 1.8 times wider at the same length, built as L = 4, 18 and 18 um stacks, the PMOS sources
+       run at W/L = 1 and the cascodes at L = 4 (PMOS) and 60/2 (NMOS). vbnc comes from a cascode replica on a
+       sink replica held in triode and vbpc from its PMOS counterpart, so both track temperature. Every
+       cascode, source and sink keeps 30 mV or more of Vds - Vdsat at full scale at 1.62 V, -40 and 125 C,
+       tt, ss and ff (schematic). The model's gain follows the output level.
+     - The ``swing_gain`` row of ``signoff/ota.toml`` (outputs held at 0.4 and 1.2 V, 1.62 V, -40 and 125 C,
+       every corner, extracted) against 66 dB, the gain that keeps the leak of a full-scale N = 127 window
+       under 0.25%: <<d1_swing>>. The row is missed at 125 C after this first attempt and stands in
+       ``signoff/pending``. Noise at fast, the common-mode margin and start-up at fast were rerun (README,
+       Results), and ``make model-records`` gives full scale at 1.62 V and 125 C at each corner.
+   * - D2
+     - The folding sinks were nested, not interdigitated, and had no dummies, so foldp carried twice the
+       sink-side diffusion of foldn and 131 against 111 fF.
+     - low to medium
+     - Sinks in two rows, AB and BA, with a dummy at each end and fold buses of equal length.
+     - The ``fold_cap_match`` row of ``signoff/ota.toml``: foldp against foldn from the extracted OTA's node
+       capacitance, at most 5%: <<d2_fold>>.
+   * - D3
+     - The PMOS sources had no end dummies, so srcn owned both end fingers.
+     - low
+     - A dummy at each end of the source row.
+     - The ``source_cap_match`` row of ``signoff/ota.toml``: srcp against srcn, at most 5%: <<d3_source>>.
+   * - D4
+     - Cf and the trim capacitors are larger than the kit's MIM generator draws. Drawn as unit arrays, the
+       perimeter term would add about 1.1% to Cf and more to the small trim units, about 0.3 of a gain code at
+       slow.
+     - low
+     - None while the capacitors stay schematic kit devices, as the specification has them. When they are
+       drawn, Cf and the bank are to be modelled as their unit arrays and the bank re-centred.
+     - No test. The capacitors are schematic devices in every run, and the effect (about 0.3 of a gain code
+       at slow) is recorded here.
+   * - N1
+     - Rebuilding the demo's table from a bad record deleted the last run's plot.
+     - medium
+     - The record is read first, and the plot is drawn under a temporary name and renamed when complete.
+     - ``tests/test_demo.py`` runs a good record, then a missing and a garbled one into the same folder, and
+       checks that the plot is unchanged.
+   * - N2
+     - With PDK_ROOT unset, ``make`` failed inside Magic with an unrelated message, and the block runs and the
+       trim bench fell back to a kit path written into the scripts.
+     - low
+     - ``make kit`` stops every target that needs the PDK with one line naming PDK_ROOT, the scripts take the
+       PDK from ``waves.kit_root()``, which does the same, and the flow finds the sign-off command's SDC helpers
+       beside the command.
+     - ``tests/test_kit.py`` runs ``make kit`` and the block and trim decks with PDK_ROOT unset and pointing at
+       a folder without sky130A, and checks that no script names the PDK's install folder.
+   * - N3
+     - The README gave its two commands at line 258 of 384 with no cost, claimed that ``.ci/run`` installs the
+       EDA tools, and the demo's table was raw while its plot subtracted the zero window.
+     - low
+     - The commands come first under Getting started with their measured times and what must be installed,
+       and the demo prints one table in the plot's terms.
+     - ``tests/test_demo.py`` checks the table's columns against a known record. The times come from the
+       clean-clone CI run (README, Simulation time).
+   * - P1
+     - The 200 CPU-minute aim had no margin on the listed levers: 210 to 225 CPU-minutes idle before the
+       bias, DAC and bank were extracted.
+     - high
+     - The trim runs each point as a transient of its own, with no settle or untrimmed window, the tones deck
+       lost its lead-in window, and the bias, DAC and bank stay schematic in the channel's benches, because
+       their extraction cost more than the budget holds.
+     - The bench-by-bench count and the two whole CI runs in README, Simulation time: <<p1_status>>.
+   * - P2
+     - Drawing the bias would remove the device that the reset bench probes for the tail's Vdsat.
+     - high
+     - The reset bench reads Vdsat from a bench-level copy of one tail unit, its gate on vbt and its drain
+       held at the tail node. No other bench probes a device inside a drawn cell.
+     - The reset bench at every corner prints the tail headroom from the copy: <<p2_headroom>>.
+   * - P3
+     - The clock's form and phase were written in three places, and an event clock at its default phase
+       would move the model's captures.
+     - medium
+     - ``benches/clock.spice`` holds the clock once, with its phase, for the fixture and the trim's decks.
+       The trim reads the phase from it, and the model takes its clock's phase from the record's first
+       strobe. The event clock was tried and dropped, because Icarus's shim crashed under it (README,
+       Simulation time, and the failure notes), so every deck keeps the pulse clock through 1 kOhm.
+     - ``tests/test_trim.py`` reads the clock file and fails on a wrong period or a missing phase, and
+       ``tests/test_tones_bench.py`` derives the phase from captures on either side of a tick.
+   * - P4
+     - vbnc alone cannot hold the NMOS cascode and sink saturated with outn at 0.4 V at ss, 125 C, because
+       the sinks' Vdsat near 0.29 V leaves 10 to 40 mV.
+     - medium
+     - The sinks are 1.8 times wider at the same effective length (Vdsat about 0.245 V at ss, 125 C), as in
+       D1, and noise at fast, the common-mode margin and start-up at fast were rerun.
+     - As D1, with the sinks among the devices checked. The reruns: <<p4_reruns>>.
+   * - P5
+     - An event clock can lose an edge when a step spans half a tick, leaving the sequencer a tick late
+       unnoticed.
+     - low
+     - No deck holds an event clock. The power, reset and start-up benches check their capture times
+       against the schedule, and the trim bench already did, so a lost edge fails the run either way.
+     - The three benches print their capture times and give no figure when a window is late by more than a
+       quarter tick.
+   * - P6
+     - At a 1 us cap the event clock moved the supply current by 2.7% against a 50 ns reference.
+     - medium
+     - No deck holds an event clock, and the power deck keeps the pulse clock at its 1 us cap, which agreed
+       with the reference within 0.05% (52.34 against 52.33 uW in a 350 us slice at tt).
+     - The slice comparison, recorded in README, Simulation time.

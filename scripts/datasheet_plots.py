@@ -12,14 +12,15 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_margin  # noqa: E402
+import tones_bench  # noqa: E402
 import waves  # noqa: E402
 
 SCRIPT = "datasheet_plots"
 
 CORNERS = ["tt", "slow", "fast"]
-TONE_WINDOWS = [5, 6, 7, 8]
+TONE_WINDOWS = tones_bench.ROLES["tones"]
 SAMPLES = 8
-SOURCE = "whole sign-off run, mixer, OTA, CMFB and reset switches extracted"
+SOURCE = "whole sign-off run, mixer, OTA, CMFB and reset switches extracted, bias, DAC and bank on the schematic"
 FIGURE = re.compile(r"^([A-Za-z_0-9]+) = (\S+)\s*$")
 POINT = re.compile(r"^trim: point (\S+) V, (\S+) C\s*$")
 

@@ -104,7 +104,7 @@ def test_missing_trim_point_fails(tmp_path):
 
 def test_garbled_figure_fails(tmp_path):
     path = tmp_path / "tones.log"
-    path.write_text("window5_v = 1.2.3\n")
+    path.write_text("window4_v = 1.2.3\n")
     with pytest.raises(waves.InputError, match="not a number"):
         datasheet_plots.read_log(str(path))
 
