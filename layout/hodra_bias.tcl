@@ -4,31 +4,10 @@
 # right, each row with its source and drain tracks below and its gate tracks above.
 set top hodra_bias
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source layout/common/microns.tcl
 
 proc via2 {x y} {
     rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# find one layer's bounds in the loaded cell, in um
-proc extent {layer} {
-    select top cell
-    select area $layer
-    set bounds [select bbox]
-    select clear
-    return [lmap value $bounds {expr {$value * 0.005}}]
 }
 
 # generate a one-finger device once and measure it about its origin

@@ -3,24 +3,7 @@
 # Every coordinate is in um, with x = 0 on the array's axis.
 set top hodra_offset_dac
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# find one layer's bounds in the loaded cell, in um
-proc extent {layer} {
-    select top cell
-    select area $layer
-    set bounds [select bbox]
-    select clear
-    return [lmap value $bounds {expr {$value * 0.005}}]
-}
+source layout/common/microns.tcl
 
 # place one device from the PDK generator with its origin at x y
 # The generator moves the diffusion off the origin when one gate contact is left out, so the
@@ -55,10 +38,6 @@ proc strap {track x y} {
     rect metal1 [expr {$x - 0.13}] [expr {min($y, $ty - 0.17)}] [expr {$x + 0.13}] [expr {max($y, $ty + 0.17)}]
     via1 $x $ty
     lappend trackx($track) $x
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {track x} {
