@@ -63,7 +63,7 @@ is not built yet or a figure is still missed, the row says so, and the item stan
        in a transient of its own, and the untrimmed window comes from the block runs.
      - The trim bench. Each of the five points is now a transient of its own, with no untrimmed or settle
        window (P1). README, Simulation time, gives a corner's and a sample's run from the whole sign-off
-       run: <<r5_trim>>.
+       run: a corner's run took 26 CPU-minutes (1,496 s of transients and 72 s of block runs at tt) and a sample's 14.5 (790 and 75 s), against 41 to 42 and 24 to 28 before, both under the full load of a whole run on 8 cores.
    * - R6
      - The trim bench never combined 1.62 V with -40 C or either supply with 125 C.
      - medium
@@ -74,7 +74,7 @@ is not built yet or a figure is still missed, the row says so, and the item stan
      - medium
      - One-device tail with Vdsat of at most 80 mV, the pair's wells tied to its sources, a wide pair.
      - The reset bench prints the tail's Vsd - Vdsat at slow, with Vdsat read from a bench-level copy of one
-       tail unit (P2): <<r7_headroom>> mV at -40 C with the OTA extracted.
+       tail unit (P2): 163 mV at -40 C with the OTA extracted.
    * - R8
      - At code 15 with the capacitors high, a 10 kOhm reset switch leaves 4.5 mV after a full-scale window
        and 7.8 mV after an overload.
@@ -171,7 +171,7 @@ is not built yet or a figure is still missed, the row says so, and the item stan
        tt, ss and ff (schematic). The model's gain follows the output level.
      - The ``swing_gain`` row of ``signoff/ota.toml`` (outputs held at 0.4 and 1.2 V, 1.62 V, -40 and 125 C,
        every corner, extracted) against 66 dB, the gain that keeps the leak of a full-scale N = 127 window
-       under 0.25%: <<d1_swing>>. The row is missed at 125 C after this first attempt and stands in
+       under 0.25%: 69.5, 70.1 and 68.8 dB at -40 C and 57.1, 58.1 and 55.7 dB at 125 C (tt, slow, fast). The row is missed at 125 C after this first attempt and stands in
        ``signoff/pending``. Noise at fast, the common-mode margin and start-up at fast were rerun (README,
        Results), and ``make model-records`` gives full scale at 1.62 V and 125 C at each corner.
    * - D2
@@ -180,12 +180,12 @@ is not built yet or a figure is still missed, the row says so, and the item stan
      - low to medium
      - Sinks in two rows, AB and BA, with a dummy at each end and fold buses of equal length.
      - The ``fold_cap_match`` row of ``signoff/ota.toml``: foldp against foldn from the extracted OTA's node
-       capacitance, at most 5%: <<d2_fold>>.
+       capacitance, at most 5%: under 0.1% at every corner.
    * - D3
      - The PMOS sources had no end dummies, so srcn owned both end fingers.
      - low
      - A dummy at each end of the source row.
-     - The ``source_cap_match`` row of ``signoff/ota.toml``: srcp against srcn, at most 5%: <<d3_source>>.
+     - The ``source_cap_match`` row of ``signoff/ota.toml``: srcp against srcn, at most 5%: 0.29 to 0.39%.
    * - D4
      - Cf and the trim capacitors are larger than the kit's MIM generator draws. Drawn as unit arrays, the
        perimeter term would add about 1.1% to Cf and more to the small trim units, about 0.3 of a gain code at
@@ -231,7 +231,7 @@ is not built yet or a figure is still missed, the row says so, and the item stan
      - high
      - The reset bench reads Vdsat from a bench-level copy of one tail unit, its gate on vbt and its drain
        held at the tail node. No other bench probes a device inside a drawn cell.
-     - The reset bench at every corner prints the tail headroom from the copy: <<p2_headroom>>.
+     - The reset bench at every corner prints the tail headroom from the copy: 163 mV at slow and -40 C, 459 mV at 125 C.
    * - P3
      - The clock's form and phase were written in three places, and an event clock at its default phase
        would move the model's captures.
@@ -248,7 +248,7 @@ is not built yet or a figure is still missed, the row says so, and the item stan
      - medium
      - The sinks are 1.8 times wider at the same effective length (Vdsat about 0.245 V at ss, 125 C), as in
        D1, and noise at fast, the common-mode margin and start-up at fast were rerun.
-     - As D1, with the sinks among the devices checked. The reruns: <<p4_reruns>>.
+     - As D1, with the sinks among the devices checked. The reruns: noise at fast 562 nV/rtHz (560 before), common-mode margin at fast 93.0 degrees (91.0) and differential 69.0 (71.1), start-up at fast 295 us (248), all in the whole run of README, Results.
    * - P5
      - An event clock can lose an edge when a step spans half a tick, leaving the sequencer a tick late
        unnoticed.

@@ -101,21 +101,21 @@ from the routed netlist timed with the slow and fast Liberty views.
 <!-- rows: written by scripts/datasheet_plots.py from the run's spec/values.csv -->
 | Row | Limit | tt | slow | fast | Min | Typical | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| supply power, N = 127, transistors | at most 60 | 52.38 |  |  | 52.38 | 52.38 | 52.38 | uW | transistors |
-| input noise at 10 kHz, mixer static, .noise estimate, extracted core | at most 700 | 490.3 | 444.3 | 559.7 | 444.3 | 490.3 | 559.7 | nV/rtHz | transistors |
-| input noise at 10 kHz, stretch | at most 600 | 490.3 | 444.3 | 559.7 | 444.3 | 490.3 | 559.7 | nV/rtHz | transistors |
-| zero-input window output, N = 127, after trim at 27 C | at most 15 | 2.328 | 2.314 | 2.343 | 1.983 | 2.14 | 2.343 | mV | transistors |
-| zero-input window output after trim, mismatch samples | at most 15 | 3.682 |  |  | 0.04302 |  | 3.682 | mV | transistors |
-| zero-input window output before trim, reported | reported | -25.12 |  |  | -25.12 |  | 20.65 | mV | transistors |
-| window gain against 1/200 us, after trim at 27 C | -6 to 6 | -4.482 | 4.514 | -4.848 | -4.848 | 1.429 | 4.514 | % | transistors |
-| window gain after trim, stretch | -3 to 3 | -4.482 | 4.514 | -4.848 | -4.848 | 1.429 | 4.514 | % | transistors |
-| two tones, N = 63, four windows, rms error against the ideal at tt | at most 3 | 0.1596 |  |  | 0.1596 | 0.1596 | 0.1596 | % | transistors |
-| two tones, N = 63, four windows, rms error against the ideal, extracted core | at most 3 | 0.1596 | 0.1517 | 0.1484 | 0.1484 | 0.1596 | 0.1596 | % | transistors |
-| model against transistors on the two-tone window vector | at most 4 | 0.06077 | 0.1472 | 0.05187 | 0.05187 | 0.06077 | 0.1472 | % | model and transistors |
-| differential loop phase margin, CMFB in its sensing phase, extracted core | at least 60 | 75.27 | 79.66 | 71.11 | 71.11 | 75.85 | 80.19 | deg | transistors |
-| common-mode loop phase margin, CMFB in its sensing phase, extracted core | at least 60 | 89.72 | 88.65 | 91.01 | 88.65 | 89.77 | 91.12 | deg | transistors |
-| output against its reset level at the end of the reset quarter | at most 1 |  | 0.0003279 |  | 0.0002558 |  | 0.0003279 | mV | transistors |
-| from the start of a 10 us supply ramp until the output common mode stays within 10 mV of vcm, with a valid first window | at most 1000 | 91.8 | 19.11 | 248.1 | 19.11 | 91.8 | 248.1 | us | transistors |
+| supply power, N = 127, transistors | at most 60 | 52.47 |  |  | 52.47 | 52.47 | 52.47 | uW | transistors |
+| input noise at 10 kHz, mixer static, .noise estimate, extracted core | at most 700 | 492.1 | 444.8 | 562.4 | 444.8 | 492.1 | 562.4 | nV/rtHz | transistors |
+| input noise at 10 kHz, stretch | at most 600 | 492.1 | 444.8 | 562.4 | 444.8 | 492.1 | 562.4 | nV/rtHz | transistors |
+| zero-input window output, N = 127, after trim at 27 C | at most 15 | 2.291 | 2.277 | 2.307 | 1.986 | 2.141 | 2.307 | mV | transistors |
+| zero-input window output after trim, mismatch samples | at most 15 | 3.618 |  |  | 0.1794 |  | 3.618 | mV | transistors |
+| zero-input window output before trim, reported | reported | -19.03 |  |  | -19.03 |  | 10.32 | mV | transistors |
+| window gain against 1/200 us, after trim at 27 C | -6 to 6 | -4.487 | 4.496 | -4.839 | -4.839 | 1.417 | 4.496 | % | transistors |
+| window gain after trim, stretch | -3 to 3 | -4.487 | 4.496 | -4.839 | -4.839 | 1.417 | 4.496 | % | transistors |
+| two tones, N = 63, four windows, rms error against the ideal at tt | at most 3 | 0.1603 |  |  | 0.1603 | 0.1603 | 0.1603 | % | transistors |
+| two tones, N = 63, four windows, rms error against the ideal, extracted core | at most 3 | 0.1603 | 0.1531 | 0.1447 | 0.1447 | 0.1603 | 0.1603 | % | transistors |
+| model against transistors on the two-tone window vector | at most 4 | 0.3201 | 0.2919 | 0.2682 | 0.2682 | 0.3201 | 0.3201 | % | model and transistors |
+| differential loop phase margin, CMFB in its sensing phase, extracted core | at least 60 | 71.64 | 75.04 | 69.01 | 69.01 | 72.25 | 75.6 | deg | transistors |
+| common-mode loop phase margin, CMFB in its sensing phase, extracted core | at least 60 | 91.08 | 89.7 | 93.03 | 89.7 | 91.11 | 93.1 | deg | transistors |
+| output against its reset level at the end of the reset quarter | at most 1 |  | 0.0003287 |  | 0.0002277 |  | 0.0003287 | mV | transistors |
+| from the start of a 10 us supply ramp until the output common mode stays within 10 mV of vcm, with a valid first window | at most 1000 | 185.6 | 76.22 | 294.9 | 76.22 | 185.6 | 294.9 | us | transistors |
 | self-checking bench: periods, three-valued cross-correlation, balance, strobes | at most 0 | 0 |  |  | 0 | 0 | 0 |  | RTL |
 | Gold family members checked, 129 of degree 7 and 65 of degree 6 | at least 194 | 194 |  |  | 194 | 194 | 194 |  | RTL |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 |  |  | 0 | 0 | 0 |  | RTL |
@@ -125,9 +125,9 @@ from the routed netlist timed with the slow and fast Liberty views.
 <!-- end of rows -->
 
 Every binding row is met. Power counts the analog cells, the buffer cells and the reference, and the
-routed sequencer adds 0.78 uW at tt and 256 kHz, so the channel takes 53.2 uW against 60 uW. The noise is
+routed sequencer adds 0.78 uW at tt and 256 kHz, so the channel takes 53.3 uW against 60 uW. The noise is
 an estimate from `.noise` with the mixer static, because ngspice has no periodic noise analysis. The gain
-after trim spans -4.85 to +4.51% over the corners and points and misses the +-3% stretch row. The input
+after trim spans -4.84 to +4.50% over the corners and points and misses the +-3% stretch row. The input
 resistors' temperature coefficient (514 ppm/K and 1.22 ppm/K^2 about 30 C) moves the gain by +2.9% at -40 C
 and -5.8% at 125 C from its trimmed value, and the capacitors have none, so no trim at 27 C can keep the
 gain within +-3% over temperature. The trim therefore aims 1.45% above nominal to centre the drift.
@@ -135,37 +135,46 @@ gain within +-3% over temperature. The trim therefore aims 1.45% above nominal t
 ## Mismatch
 
 Eight fixed-seed mismatch samples at tt were trimmed like a corner in the whole run, each with its codes
-from the model of that sample, and measured on the transistors with the drawn cells extracted. The offset after trim stays within 3.68 mV at every one of the five points of every sample.
+from the model of that sample, and measured on the transistors with the mixer, OTA, CMFB and reset
+switches extracted. The offset after trim stays within 3.62 mV at every one of the five points of every
+sample. The window before trim is the sample's offset at mid codes from its block runs, carried through the
+model's window equation, which matched the transistors within 0.14 mV where both were run.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| Before trim, 27 C (mV) | -2.58 | 2.46 | -1.85 | -4.46 | 0.38 | 4.99 | -19.48 | 2.63 |
-| Offset code | 15 | 17 | 16 | 15 | 16 | 17 | 11 | 17 |
-| After trim, worst of five points (mV) | 1.96 | 2.09 | 2.27 | 0.67 | 0.77 | 2.05 | 3.68 | 2.11 |
+| Before trim, 27 C, from the block runs (mV) | -4.50 | -7.26 | -5.24 | -3.47 | 1.99 | -0.88 | -1.35 | -14.16 |
+| Offset code | 15 | 14 | 15 | 15 | 16 | 16 | 16 | 13 |
+| After trim, worst of five points (mV) | 1.28 | 1.27 | 1.78 | 1.57 | 2.27 | 1.24 | 1.67 | 3.62 |
 
-The untrimmed spread is 7.6 mV (one sigma) about a mean of -2.2 mV. One DAC code moves the N = 127 window
-by 4.1 to 4.6 mV, and the codes reach at least +-63 mV about mid code, 8.3 sigma of the untrimmed
+The untrimmed spread is 4.9 mV (one sigma) about a mean of -4.4 mV. One DAC code moves the N = 127 window
+by 4.2 to 4.6 mV, and the codes reach at least +-64.7 mV about mid code, 13 sigma of the untrimmed
 spread. The residual after trim is about half a step plus the offset's drift over supply and temperature.
 
 ## Real-number model
 
 The channel's real-number model is SystemVerilog run in Verilator (`model/`). It drives the same sequencer
-RTL and integrates the mixed input on R C(code) with the OTA's finite gain as a leak, its input-referred
+RTL and integrates the mixed input on R C(code) with the OTA's finite gain at the output level as a leak,
+its input-referred
 offset at each DAC code, its saturated swing, the hold and reset gaps, and noise drawn from a seeded
 generator whose density is the `.noise` estimate. Its parameters come from block simulations of the same
-corner or mismatch sample. The model agrees with the transistors on the two-tone windows within 0.061% at
-tt, 0.147% at slow and 0.052% at fast (limit 4%).
+corner or mismatch sample. The model agrees with the transistors on the two-tone windows within 0.32% at
+tt, 0.29% at slow and 0.27% at fast (limit 4%). Most of that is ngspice's, which takes some late clock
+edges up to 100 ns late in the transistor deck, while the model clocks on time.
 
 Long records on the model (`make model-records`, one run, noise on):
 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
-| Window at +80 and -80 mV, N = 127 | +0.804, -0.800 V | +0.828, -0.824 V | +0.755, -0.750 V |
-| Worst deviation from the best straight line | 0.022% of full scale | 0.020% | 0.026% |
-| Two-tone error over 64 windows | 0.106% | 0.098% | 0.124% |
+| Window at +80 and -80 mV, N = 127 | +0.804, -0.799 V | +0.828, -0.824 V | +0.755, -0.750 V |
+| Same with the blocks at 1.62 V and 125 C | +0.757, -0.753 V | +0.758, -0.753 V | +0.754, -0.750 V |
+| Worst deviation from the best straight line | 0.023% of full scale | 0.020% | 0.027% |
+| Same with the blocks at 1.62 V and 125 C | 0.029% | 0.030% | 0.029% |
+| Two-tone error over 64 windows | 0.110% | 0.104% | 0.124% |
 
-The model holds no nonlinearity below its 1.44 V saturation, so its deviation from a straight line is its
-estimated noise. The transistors' nonlinearity is judged by the two-tone row.
+Below its 1.44 V saturation the model's only nonlinearity is the OTA's gain falling toward full scale,
+which its block run measures at eight output levels. At 1.62 V and 125 C, where that gain falls to 56 to
+58 dB, the deviation from a straight line rises from about 0.02% to 0.03% of full scale, and the rest is
+the model's estimated noise. The transistors' nonlinearity is judged by the two-tone row.
 
 ## Sequencer logic
 
@@ -179,8 +188,8 @@ and 4150 um2 of cell area.
 ## Plots
 
 Each plot is written by `scripts/datasheet_plots.py` (`make datasheet`) from the whole run above. The
-transistor curves are simulated with the four drawn cells extracted, and the model's points are the
-model's.
+transistor curves are simulated with the mixer, OTA, CMFB and reset switches extracted and the bias, DAC
+and gain bank on the schematic, and the model's points are the model's.
 
 ![Two-tone windows at each corner: transistors, model and ideal](datasheet_tones.png)
 
@@ -197,3 +206,7 @@ The drawn cells, from their Magic scripts:
 | hodra_ota | hodra_mixer | hodra_reset | hodra_cmfb |
 |---|---|---|---|
 | ![OTA](layout_hodra_ota.png) | ![mixer](layout_hodra_mixer.png) | ![reset](layout_hodra_reset.png) | ![CMFB](layout_hodra_cmfb.png) |
+
+| hodra_offset_dac | hodra_gain_bank | hodra_bias |
+|---|---|---|
+| ![DAC](layout_hodra_offset_dac.png) | ![bank](layout_hodra_gain_bank.png) | ![bias](layout_hodra_bias.png) |
