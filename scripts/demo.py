@@ -223,7 +223,7 @@ def main(argv=None):
             shutil.rmtree(run_folder, ignore_errors=True)
             log_path = os.path.join(out, "signoff.log")
             command = ["signoff", "sim", args.config, BENCH, "--corner", CORNER, "--out", run_folder]
-            waves.progress(SCRIPT, f"simulation started: {' '.join(command)} (about 5 CPU-minutes at tt)")
+            waves.progress(SCRIPT, f"simulation started: {' '.join(command)} (5 to 8 CPU-minutes at tt)")
             status = simulate(command, log_path)
             waves.progress(SCRIPT, f"simulation ended with exit status {status}, output of signoff sim follows")
             with open(log_path) as handle:

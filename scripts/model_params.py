@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -254,13 +253,12 @@ def join_continuations(text):
 
 
 def measure(folder, header, netlist, root, gain_code, point=None):
-    """Run the three block decks side by side, check them and return the parameters."""
+    """Run the block decks one after another, check them and return the parameters."""
     spiceinit(folder, root)
     check_channel_order(root)
     decks = {"model_integrator": integrator_deck(header, netlist, root, gain_code, point),
              "model_ota": ota_deck(header, netlist, root, point)}
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        results = dict(zip(decks, pool.map(lambda item: run_deck(folder, *item), decks.items())))
+    results = {name: run_deck(folder, name, text) for name, text in decks.items()}
     cpu = sum(seconds for _, seconds in results.values())
 
     # Integrator: resistance, offset and capacitance at every code, noise

@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -119,13 +118,11 @@ def main(argv=None):
         deck = deck_copy(folder, header, netlist, root)
         model.ensure_built()
 
-        # Run the channel and the block runs side by side
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            channel = pool.submit(model_params.run_ngspice, folder, os.path.splitext(os.path.basename(deck))[0])
-            blocks = pool.submit(model_params.measure, os.path.join(folder, "blocks"), header, netlist, root,
-                                 codes["gain_code"])
-            _, cpu = channel.result()
-            parameters, block_cpu = blocks.result()
+        # Run the channel, then the block runs
+        # One ngspice process at a time, because the sign-off tool already runs a job on every core.
+        _, cpu = model_params.run_ngspice(folder, os.path.splitext(os.path.basename(deck))[0])
+        parameters, block_cpu = model_params.measure(os.path.join(folder, "blocks"), header, netlist, root,
+                                                     codes["gain_code"])
         waves.report("cpu_s", cpu)
         waves.report("model_params_cpu_s", block_cpu)
         parameter_path = os.path.join(folder, "model_params.txt")

@@ -4,7 +4,6 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -299,9 +298,10 @@ def trim(simulate, sample, codes):
     def run(*plans):
         nonlocal cpu
 
-        # Simulate independent plans at once, one ngspice process each
-        with ThreadPoolExecutor(max_workers=len(plans)) as pool:
-            tables = list(pool.map(simulate, plans))
+        # Simulate the plans one after another
+        # The sign-off tool already runs one job on every core, and ngspice processes that share a
+        # core take about twice the CPU time each.
+        tables = [simulate(plan) for plan in plans]
         records = []
         for plan, table in zip(plans, tables):
             records.append(Record(plan, table))
