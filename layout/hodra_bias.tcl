@@ -32,17 +32,6 @@ proc make {kind w l} {
     return $made($kind/$w/$l)
 }
 
-# drop a met1 strap from y to a row's met2 track and mark the via
-# Straps and vias are 0.26 um wide, and each strap runs 0.04 um past its via so that met1 keeps
-# its 0.085 um end enclosure.
-proc strap {track x y} {
-    global tracky trackx
-    set ty $tracky($track)
-    rect metal1 [expr {$x - 0.13}] [expr {min($y, $ty - 0.17)}] [expr {$x + 0.13}] [expr {max($y, $ty + 0.17)}]
-    via1 $x $ty
-    lappend trackx($track) $x
-}
-
 # draw a horizontal tap bar, ntap or ptap, 0.42 um across with contacts to met1
 proc tap_bar {type x1 x2 y} {
     rect [expr {$type eq "n" ? "nsd" : "psd"}] $x1 [expr {$y - 0.21}] $x2 [expr {$y + 0.21}]

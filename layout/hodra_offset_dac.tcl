@@ -29,17 +29,7 @@ proc device {kind w l nf gate x y} {
         gate [expr {$y + ([lindex $poly 1] + [lindex $poly 3]) / 2}]]
 }
 
-# drop a met1 strap from y to a met2 track and mark the via
-# Straps and vias are 0.26 um wide, and each strap runs 0.04 um past its via so that met1 keeps
-# its 0.085 um end enclosure. Tracks are 0.36 um wide on a 0.6 um pitch.
-proc strap {track x y} {
-    global tracky trackx
-    set ty $tracky($track)
-    rect metal1 [expr {$x - 0.13}] [expr {min($y, $ty - 0.17)}] [expr {$x + 0.13}] [expr {max($y, $ty + 0.17)}]
-    via1 $x $ty
-    lappend trackx($track) $x
-}
-
+# drop a via2 onto a met2 track, which is 0.36 um wide on a 0.6 um pitch
 proc via2 {track x} {
     global tracky trackx
     set ty $tracky($track)

@@ -23,3 +23,14 @@ proc extent {layer} {
     select clear
     return [lmap value $bounds {expr {$value * 0.005}}]
 }
+
+# drop a met1 strap from a terminal to a met2 track at tracky, with its via
+# Straps and vias are 0.26 um wide, and each strap runs 0.04 um past its via so that met1 keeps
+# its 0.085 um end enclosure.
+proc strap {track x y} {
+    global tracky trackx
+    set ty $tracky($track)
+    rect metal1 [expr {$x - 0.13}] [expr {min($y, $ty - 0.17)}] [expr {$x + 0.13}] [expr {max($y, $ty + 0.17)}]
+    via1 $x $ty
+    lappend trackx($track) $x
+}
