@@ -43,18 +43,19 @@ is not built yet or a figure is still missed, the row says so, and the item stan
      - None within a 4-bit bank for every process point. The trim aims 1.45% high, gain is the difference
        of a 20 mV and a zero window at the same code, supply and temperature, and the bank (39.9 pF fixed,
        1.53 pF steps) puts the slow, tt and fast corners on codes 0, 6 and 14.85 at that aim.
-     - The trim bench prints each point: -4.85% to +4.51% over the three corners with the cells
-       extracted. ``tests/test_trim.py`` injects a known offset into the gain measurement.
+     - The trim bench prints each point: -4.84% to +4.50% over the three corners with the mixer, OTA, CMFB and
+       reset switches extracted. ``tests/test_trim.py`` injects a known offset into the gain measurement.
    * - R4
      - Noise had no margin at the fast corner once the pair's gm, R at 125 C, the pair's capacitance and the
        DAC were counted.
      - high
      - OTA at most 35 nV/rtHz at 125 C, folding sinks with L of 20 um or more, noise bench at the gain code
        the trim would pick.
-     - The noise bench at every corner, printing each device's and each block's share: 560 nV/rtHz at
-       fast with the cells extracted. ``make crossed-corners`` runs it at the crossed corners, where slow
-       transistors with high resistors at 125 C give 621 nV/rtHz and fast transistors with high
-       resistors at 125 C 651 nV/rtHz, within 700 and above the 600 stretch.
+     - The noise bench at every corner, printing each device's and each block's share: 562 nV/rtHz at
+       fast with the mixer, OTA, CMFB and reset switches extracted. ``make crossed-corners`` ran it at the
+       crossed corners with the OTA as first drawn, where slow transistors with high resistors at 125 C
+       gave 621 nV/rtHz and fast transistors with high resistors at 125 C 651 nV/rtHz, within 700 and above
+       the 600 stretch.
    * - R5
      - A transistor-level trim of 20 windows of 127 chips per run broke the CI time.
      - high
@@ -85,8 +86,8 @@ is not built yet or a figure is still missed, the row says so, and the item stan
      - The offset budget assumed a pair area that was not planned, and a DAC range three times the spread.
      - medium
      - About 1000 um2 a pair device, LSB 0.2 mV, range +-3.1 mV.
-     - The trim bench's mismatch samples print the spread before trim (22.9 mV at 3 sigma over eight
-       samples) and the residual at each point (3.5 mV at worst).
+     - The trim bench's mismatch samples print the spread before trim (14.7 mV at 3 sigma over eight
+       samples, from the block runs) and the residual at each point (3.62 mV at worst).
    * - R10
      - The DAC's common-mode current moved the output common mode, which the SC CMFB cannot remove.
      - low
@@ -137,15 +138,16 @@ is not built yet or a figure is still missed, the row says so, and the item stan
      - medium
      - The DAC's units carry twice the current, so the codes span about +-66 mV at tt.
      - The trim bench prints ``offset_step_mv`` and ``offset_range_mv`` at every corner and sample, from the
-       block runs' offset at every code: a range of at least +-63 mV against an untrimmed sigma of 7.6 mV
-       (whole sign-off run, cells extracted).
+       block runs' offset at every code: a range of at least +-64.7 mV against an untrimmed sigma of 4.9 mV
+       (whole sign-off run, mixer, OTA, CMFB and reset switches extracted).
    * - C3
      - 238 time steps a chip where 16 would do, so a window cost 115 s of CPU and a corner's trim 33 minutes.
      - high
      - The steps were counted by cause. ngspice cuts trtol to 1 in a circuit with XSPICE devices, and the
-       benches set ``xtrtol`` back to 7. The trim bench runs its three temperatures side by side.
+       benches set ``xtrtol`` back to 7. The trim bench runs each measuring point as a transient of its own,
+       one after another.
      - The README's simulation time table gives steps a chip and CPU time before and after, and the whole
-       sign-off's CPU and wall time. Still open after the further cuts of P1 to P6: <<c3_status>>
+       sign-off's CPU and wall time. Still open after the further cuts of P1 to P6: one 127-chip window costs 71 s of CPU alone against 60 s, and stands in ``signoff/pending``; the two-core CI run took 170 CPU-minutes and 88 minutes.
    * - C4
      - The power row leaves out the sequencer's own gates.
      - low
@@ -225,7 +227,7 @@ is not built yet or a figure is still missed, the row says so, and the item stan
      - The trim runs each point as a transient of its own, with no settle or untrimmed window, the tones deck
        lost its lead-in window, and the bias, DAC and bank stay schematic in the channel's benches, because
        their extraction cost more than the budget holds.
-     - The bench-by-bench count and the two whole CI runs in README, Simulation time: <<p1_status>>.
+     - The bench-by-bench count and the two whole CI runs in README, Simulation time: the whole ``.ci/run`` in a clean clone pinned to two cores took 170 CPU-minutes and 88 minutes of wall time, within 200 and 110, with every figure equal to the 8-core run of Results; on 8 cores it took 211 CPU-minutes and 34.1 minutes, just over the 200 and 30 aimed at, and those aims stay in ``signoff/pending``.
    * - P2
      - Drawing the bias would remove the device that the reset bench probes for the tail's Vdsat.
      - high
@@ -261,5 +263,5 @@ is not built yet or a figure is still missed, the row says so, and the item stan
      - At a 1 us cap the event clock moved the supply current by 2.7% against a 50 ns reference.
      - medium
      - No deck holds an event clock, and the power deck keeps the pulse clock at its 1 us cap, which agreed
-       with the reference within 0.05% (52.34 against 52.33 uW in a 350 us slice at tt).
+       with the reference within 0.01% (52.336 against 52.335 uW in a 350 us slice at tt).
      - The slice comparison, recorded in README, Simulation time.

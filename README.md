@@ -28,34 +28,78 @@ back to back, with a fixed gap of half a chip at the start of each.
                         offset_trim[4:0] gain_trim[3:0] ibias (1 uA), vcm (0.8 V)
 ```
 
+## Getting started
+
+You need ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Verilator 5, Magic, Netgen,
+KLayout, OpenROAD with ORFS under `$FLOW_HOME` and Yosys, the SKY130 PDK under `$PDK_ROOT`, GNU make,
+Python 3 with its venv module and access to PyPI, and `signoff`, the sign-off command that judges every
+row of the specification. `signoff` prints its verdict on its last line, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. If `PDK_ROOT` is unset,
+`make` and every script that needs the PDK stop with one line that names it.
+
+Run the main job, two-tone windows of the whole channel at tt with the model beside the transistors:
+
+    make demo
+
+and the tests of the measurement scripts, the model and the sequencer (its full bench and reset test):
+
+    make test
+
+Both commands first build a virtual environment in `build/venv` and install NumPy, pytest, Matplotlib
+and KLayout's Python module into it from `requirements.txt`, and both build the sequencer's image, the
+drawn cells' GDS and the model first. In a fresh clone with an empty HOME, `make test` took 2.8 minutes of
+wall time (3.2 CPU-minutes), and then `make demo` 7.0 minutes (8.1 CPU-minutes), on a machine that was
+running another simulation beside them. Alone, the demo's simulation takes about 5 CPU-minutes. The demo prints a progress line every
+minute while `signoff sim signoff/hodra.toml tones --corner tt` runs into `build/demo/signoff`, stops with
+an error if that has not ended after 45 minutes, and then prints one table of the tone windows and the
+two-tone error. The same figures are plotted against their ideal in `build/demo/windows.png`.
+
+| Column | Meaning |
+|---|---|
+| Measured less zero | window output at the falling edge of sample, less the zero-input running window |
+| Ideal | measured gain times the chip-weighted integral of the input over the window |
+| Error | measured less zero, less the ideal |
+| Model less measured | the model's window on the same input, from the bench's block runs, less the measured window |
+
+You can rebuild the table and plot from an earlier record without a simulation (the model's column then
+stays out). A missing or garbled record leaves the last plot as it was.
+
+    build/venv/bin/python3 scripts/demo.py --record build/demo/signoff/spec/tones/tt/waves.txt
+
+`.ci/run` installs the Debian packages make, patch, python3 and python3-venv and the Python packages of
+`requirements.txt`, checks that the EDA tools above are on the machine, builds everything from source, runs
+`make test`, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. It passes
+on SIGNOFF PASS or OPEN only.
+
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hodra.toml` of this tree, on 8 cores. The
+Every figure below comes from one whole `signoff run signoff/hodra.toml` of this tree on 8 cores. The
 analog figures are simulated with the mixer, OTA, CMFB switches and reset switches taken from their
-extracted layout (capacitance only) and the bias, offset DAC and gain bank on the schematic with junction
-areas and estimated wire loads. The tool's own table calls such a figure schematic, because three of the
-cells have no layout. `signoff sim signoff/hodra.toml BENCH --corner CORNER` repeats one bench at one
-corner. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast
-(ff, 1.98 V, 125 C, resistors and capacitors low). The trim rows hold over the five points 1.8 V at 27 C
-and 1.62 and 1.98 V at -40 and 125 C, and show the worst, and the mismatch rows hold over eight
-fixed-seed samples at tt. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and
-greatest value, and its plots. Every open item is listed in `signoff/pending`.
+extracted layout (capacitance only), and the bias, offset DAC and gain bank on the schematic with junction
+areas and estimated wire loads. The tool's own table calls such a figure schematic, because those three
+cells are not simulated from their layout (Drawn cells says why). `signoff sim signoff/hodra.toml BENCH
+--corner CORNER` repeats one bench at one corner. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
+resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). The trim rows
+hold over the five points 1.8 V at 27 C and 1.62 and 1.98 V at -40 and 125 C, and show the worst, and the
+mismatch rows hold over eight fixed-seed samples at tt. The datasheet, `doc/datasheet.md`, gives every
+row with its least, typical and greatest value, and its plots. Every open item is listed in
+`signoff/pending`. The two-core CI run of Simulation time gave every figure of this run again, to the last digit.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Supply power, N = 127 | at most 60 uW | 52.4 uW | | | power |
-| Same, with the routed sequencer's 0.78 uW added | at most 60 uW | 53.2 uW | | | power, flow |
-| Input noise at 10 kHz (.noise estimate) | at most 700 nV/rtHz | 490 | 444 | 560 | noise |
-| Two-tone error, N = 63, four windows | at most 3% | 0.16% | 0.15% | 0.15% | tones |
-| Model against transistors, two-tone windows | at most 4% | 0.061% | 0.147% | 0.052% | tones |
-| Differential loop phase margin | at least 60 deg | 75.3 | 79.7 | 71.1 | loop |
-| Common-mode loop phase margin | at least 60 deg | 89.7 | 88.7 | 91.0 | loop |
+| Supply power, N = 127 | at most 60 uW | 52.5 uW | | | power |
+| Same, with the routed sequencer's 0.78 uW added | at most 60 uW | 53.3 uW | | | power, flow |
+| Input noise at 10 kHz (.noise estimate) | at most 700 nV/rtHz | 492 | 445 | 562 | noise |
+| Two-tone error, N = 63, four windows | at most 3% | 0.160% | 0.153% | 0.145% | tones |
+| Model against transistors, two-tone windows | at most 4% | 0.320% | 0.292% | 0.268% | tones |
+| Differential loop phase margin | at least 60 deg | 71.6 | 75.0 | 69.0 | loop |
+| Common-mode loop phase margin | at least 60 deg | 91.1 | 89.7 | 93.0 | loop |
 | Reset settling, slow at -40 and 125 C | at most 1 mV | | 0.0003 mV | | reset |
-| Start-up to a valid first window | at most 1000 us | 92 us | 19 us | 248 us | startup |
-| Zero-input window output after trim, N = 127, five points | at most 15 mV | 2.33 mV | 2.31 mV | 2.34 mV | trim |
-| Same, eight mismatch samples at tt | at most 15 mV | 3.68 mV worst | | | trim |
-| Zero-input window output before trim, eight samples | reported | 22.9 mV (3 sigma) | | | trim |
-| Window gain error after trim, five points | within +-6% | -4.48 to +4.43% | -4.41 to +4.51% | -4.85 to +4.03% | trim |
+| Start-up to a valid first window | at most 1000 us | 186 us | 76 us | 295 us | startup |
+| Zero-input window output after trim, N = 127, five points | at most 15 mV | 2.29 mV | 2.28 mV | 2.31 mV | trim |
+| Same, eight mismatch samples at tt | at most 15 mV | 3.62 mV worst | | | trim |
+| Zero-input window output before trim, eight samples | reported | 14.7 mV (3 sigma) | | | trim, block runs |
+| Window gain error after trim, five points | within +-6% | -4.49 to +4.42% | -4.43 to +4.50% | -4.84 to +4.03% | trim |
 | Sequencer bench failures, members checked | 0, at least 194 | 0, 194 | | | sequencer (RTL) |
 | Unknown outputs after reset | 0 | 0 | | | sequencer_reset (RTL) |
 | Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 1170 ns, 0.244 ns | | | flow |
@@ -64,98 +108,122 @@ greatest value, and its plots. Every open item is listed in `signoff/pending`.
 Supply power counts the analog cells, the PDK buffer cells and the 1 uA reference over one window with
 the sequence running, because the sequencer's gates run as RTL in the co-simulation. The routed
 sequencer's own power, 0.78 uW at tt and 256 kHz from the flow's report (finding C4), is added in the
-second row, which gives 53.2 uW against the specification's 60 uW. The flow's power takes the tt Liberty
+second row, which gives 53.3 uW against the specification's 60 uW. The flow's power takes the tt Liberty
 at 25 C and an activity of 0.01 transitions a clock on every input but the clock, which overstates the
 mode pins, and about half of it is the clock tree. The noise figure is an estimate from `.noise` with the
 mixer static, because ngspice has no periodic noise analysis and its devices are silent in a transient.
-The input resistors give 55% of the output noise power at tt (53% at fast), the extracted OTA 44% (47% at
+The input resistors give 55% of the output noise power at tt (52% at fast), the extracted OTA 45% (47% at
 fast) and the offset DAC under 1%. The two loop margins are the worst of three states: integrating at
 gain codes 0 and 15, and in reset at code 15, with the CMFB held in its sensing phase.
 
-The reset bench reads the tail's Vdsat from its bias diode, because the extracted OTA renames its
-devices, and gives 163 mV of tail headroom at slow and -40 C (at least 50 mV, finding R7). The start-up
-bench leaves the sequence's reset quarters out of the common-mode band. Each reset collapses the window's
-differential output within 0.2 us, and the common mode dips by 15.6 mV at tt (14.0 mV at slow and 13.9 mV
-at fast) while it does, against 7.2 mV with the OTA on its schematic. The first window matches the third
-within 0.002 mV at every corner.
+The OTA was re-biased for full-scale headroom (finding D1): its sinks are 1.8 times wider, and its cascode
+biases come from replicas that track temperature. Against the previous release's whole run, that moved
+the fast corner's differential margin from 71.1 to 69.0 degrees, start-up at fast from 248 to 295 us and
+at tt from 92 to 186 us, power from 52.4 to 52.5 uW and noise at fast from 560 to 562 nV/rtHz.
+
+The reset bench reads the tail's Vdsat from a bench-level copy of one tail unit, its gate on vbt and its
+drain held at the tail node, because the extraction renames the OTA's devices (finding P2), and gives 163
+mV of tail headroom at slow and -40 C (at least 50 mV, finding R7). The start-up bench leaves the
+sequence's reset quarters out of the common-mode band. Each reset collapses the window's differential
+output within 0.2 us, and the common mode dips by 15.6 mV at tt (14.7 mV at slow and 14.5 mV at fast)
+while it does. The first window matches the third within 0.014 mV at every corner. The power, reset and
+start-up benches check that each window is captured where the schedule puts it.
 
 The model's trim task picked offset code 15 at every corner and gain code 6 at tt, 0 at slow and 15 at
-fast, the same gain codes as the transistor search before it. The transistors then put the gain 1.43%,
-1.51% and 1.04% above nominal at 1.8 V and 27 C. The offset DAC's step at the N = 127 output is 4.1 to 4.6
-mV over the corners and samples, and its codes reach at least +-63 mV about mid code (sample 2), 8.3 times
-the untrimmed sigma of 7.6 mV over the eight samples. Before trim the samples ranged from -19.5 to +5.0
-mV. The gain stretch row (+-3%) is missed at every corner, because the input resistors' temperature
-coefficient alone moves the gain from -5.8% to +2.9% about its value at 27 C (finding R3).
+fast. The transistors then put the gain 1.42%, 1.49% and 1.04% above nominal at 1.8 V and 27 C. The offset
+DAC's step at the N = 127 output is 4.17 to 4.61 mV over the corners and samples, and its codes reach at
+least +-64.7 mV about mid code (sample 2), 13 times the untrimmed sigma of 4.9 mV over the eight samples.
+The untrimmed windows come from the block runs (Real-number model) and ranged from -14.2 to +2.0 mV. The
+gain stretch row (+-3%) is missed at every corner, because the input resistors' temperature coefficient
+alone moves the gain from -5.8% to +2.9% about its value at 27 C (finding R3).
 
-The planted faults each fail their row: the tail mirror set ten times too high fails the power row, the
-input resistor segments drawn at twice their length fail the noise row (787 nV/rtHz at fast in `signoff
-sim` of the noise bench on a patched copy, cells extracted), the
-degree-7 register tapped from the wrong end fails the sequencer bench, and the OTA's pair well left
-untied fails LVS in `signoff/ota.toml`. With the doubled resistors, the model's trim task at tt finds
-the gain 37.5% low even at gain code 0, where the intact channel lands 1.6% high at code 6 (records bench
-at tt on the same patched copy, model from its block runs).
+The planted faults each fail their row: the tail mirror set ten times too high gives 281 uW in the power
+row, the input resistor segments drawn at twice their length give 791 nV/rtHz at fast in the noise row,
+the degree-7 register tapped from the wrong end gives 133 failures in the sequencer bench, and the OTA's
+pair well left untied fails LVS in `signoff/ota.toml`.
 
 ## Real-number model
 
 The channel's model in `model/` is SystemVerilog run in Verilator. It drives the same
 `rtl/hodra_sequencer.sv` as the transistors and integrates
 
-    d vout/dt = (p(t) vin(t) + voffset(code) + n(t)) / (R C(code)) - vout / (A0 R C(code))
+    d vout/dt = (p(t) vin(t) + voffset(code) + n(t)) / (R C(code)) - vout / (A(vout) R C(code))
 
 while the mixer is straight (p = +1) or crossed (p = -1). The output holds while the mixer is open in the
-hold quarter, goes to voffset while reset is high, and clips at the OTA's saturated swing. n(t) is white
-noise from a seeded generator, with the input-referred density that `.noise` gives at 10 kHz, so the
-model's noise is an estimate and says so. Every parameter comes from short block simulations that the
-tones and trim benches make themselves at the same corner, or for the same mismatch sample, through the
-header and netlist that signoff hands them (`scripts/model_params.py`):
+hold quarter, goes to voffset while reset is high, and clips at the OTA's saturated swing. A(vout) is the
+OTA's gain at the output level: the block run gives the output over the input error at eight held levels
+from -0.8 to +0.8 V differential and the small-signal gain at rest, and the model interpolates 1/A between
+them, so its leak grows as the cascodes near the edge of saturation at full scale. n(t) is white noise from
+a seeded generator, with the input-referred density that `.noise` gives at 10 kHz, so the model's noise is
+an estimate and says so. Every parameter comes from short block simulations that the tones and trim
+benches make themselves at the same corner, or for the same mismatch sample, through the header and
+netlist that signoff hands them (`scripts/model_params.py`):
 
 | Parameter | Block run |
 |---|---|
 | R, one input resistor with its mixer switch | integrator operating point, 10 mV step on one input |
 | C at each of the 16 gain codes | integrator, 1 kHz gain with the mixer straight |
 | voffset at each of the 32 offset codes | integrator operating point with its 1 GH anchors, the noise bench's probes |
-| A0 | OTA alone, 1 Hz gain inside a 1 TH feedback loop |
+| A at rest | OTA alone, 1 Hz gain inside a 1 TH feedback loop |
+| A at +-0.2, 0.4, 0.6 and 0.8 V | OTA alone, output difference held through 1 TH returns, output over input error |
 | saturation | OTA alone, open loop, inputs forced 50 mV apart |
 | noise density | integrator `.noise` at 10 kHz, mixer straight |
 
 A mismatch sample draws each device's deviation in netlist order, so the integrator deck places seven
 spare buffer cells ahead of the mixer and the integrator, as the channel does, and the script fails if
-the channel's order ever changes. In the whole run of Results, the block runs' offset at mid code, carried
-through the model's equation to an N = 127 window, predicted the transistors' untrimmed window within 0.14
-mV at every corner and in every one of the eight samples (worst sample 6: 5.13 against 4.99 mV). Benches share no results and write no cache: the tones bench runs its block decks beside
-its own transient, and the trim bench runs them at 27 C and 1.8 V for the production trim.
+the channel's order ever changes. Benches share no results and write no cache: the tones bench runs its
+block decks beside its own transient, and the trim bench runs them at 27 C and 1.8 V for the production
+trim. The trim bench also reports the untrimmed N = 127 window at mid codes from these block runs, the
+offset at code 16 carried through the model's equation, instead of simulating that window on the
+transistors. In the previous release's whole run, where both were run, that prediction matched the
+transistors' untrimmed window within 0.14 mV at every corner and in every one of the eight samples (worst
+sample 6: 5.13 against 4.99 mV).
 
-The tones bench runs the model on the transistor deck's own recorded input, clock, reset and pins, without
-its noise, and prints `model_error_pct`, the rms difference of the four tone windows in % of the
-transistors' rms. The trim bench runs the model's tester task (`model/hodra_trim_task.sv`), which searches
-the offset code on frozen zero-input windows and then the gain code on 20 mV and zero windows, and hands
-both codes to the transistors. The model's own figures are printed under names that begin with `model_`.
+The tones bench runs the model on the transistor deck's own recorded input, reset and pins, with the
+clock's phase taken from the record's first sample strobe, without the model's noise, and prints
+`model_error_pct`, the rms difference of the four tone windows in % of the transistors' rms. The trim
+bench runs the model's tester task (`model/hodra_trim_task.sv`), which searches the offset code on frozen
+zero-input windows and then the gain code on 20 mV and zero windows, and hands both codes to the
+transistors. The model's own figures are printed under names that begin with `model_`.
 
-The model agrees with the transistors on the two-tone windows within 0.061% at tt, 0.147% at slow and
-0.052% at fast (whole run above, extracted core against the model from the same corner's block runs). At
-the trimmed codes the model's own trim task put the gain at 27 C and 1.8 V 1.63%, 1.43% and 1.01% above
-nominal at tt, slow and fast, where the transistors then measured 1.43%, 1.51% and 1.04%.
+The model agrees with the transistors on the two-tone windows within 0.320% at tt, 0.292% at slow and
+0.268% at fast (whole run above, extracted core against the model from the same corner's block runs), where
+the previous release gave 0.061%, 0.147% and 0.052%. The difference comes from ngspice, not from the
+model: late in the tones deck, ngspice steps from a clock tick straight to 100 ns after it without stopping
+at the end of the clock's 5 ns ramp, so the sequencer sees those edges up to 100 ns late and the mixer's
+edges in the last two tone windows move by about 96 ns. The transistors' windows and their ideal, which is
+read from the recorded edges, agree, while the model clocks its sequence on time. Applied to the last two
+windows, the first tone window's recorded chip pattern gives exactly the model's weighted input (failure
+notes). At the trimmed codes the model's own trim task put the gain at 27 C and 1.8 V 1.62%, 1.42% and
+1.01% above nominal at tt, slow and fast, where the transistors then measured 1.42%, 1.49% and 1.04%.
 
-`make model-records` runs the long records that CI does not, on the model at each corner. For each corner
-it takes the trim codes from the model's task at 27 C and 1.8 V, as the trim bench does, then block runs at
-the corner's own supply and temperature, then `scripts/model_records.py`: frozen N = 127 windows at 33 DC
-inputs from -80 to +80 mV, and 64 two-tone windows (3.1 and 11.7 kHz, 200 mV each, member 2, N = 63)
-against their ideal at the gain measured on the model. The model's noise is on (seed 1). The figures
-below come from one run of the target and are the model's.
+`make model-records` runs the long records that CI does not, on the model at each corner, twice: with the
+block runs at the corner's own supply and temperature, and at 1.62 V and 125 C, where the OTA has least
+headroom at full scale. For each it takes the trim codes from the model's task at 27 C and 1.8 V, as the
+trim bench does, then `scripts/model_records.py`: frozen N = 127 windows at 33 DC inputs from -80 to +80
+mV, and 64 two-tone windows (3.1 and 11.7 kHz, 200 mV each, member 2, N = 63) against their ideal at the
+gain measured on the model. The model's noise is on (seed 1). The figures below come from one run of the
+target and are the model's.
 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
 | Trim codes, offset and gain | 15, 6 | 15, 0 | 15, 15 |
-| Window at +80 and -80 mV, N = 127 | +0.804, -0.800 V | +0.828, -0.824 V | +0.755, -0.750 V |
-| Gain of the DC transfer against 1/200 us | +1.41% | +4.49% | -4.83% |
-| Worst deviation from the best straight line | 0.022% of full scale | 0.020% | 0.026% |
-| Two-tone error over 64 windows | 0.106% | 0.098% | 0.124% |
+| Window at +80 and -80 mV, N = 127, the corner's own point | +0.804, -0.799 V | +0.828, -0.824 V | +0.755, -0.750 V |
+| Same at 1.62 V and 125 C | +0.757, -0.753 V | +0.758, -0.753 V | +0.754, -0.750 V |
+| Gain of the DC transfer against 1/200 us, the corner's own point | +1.39% | +4.47% | -4.83% |
+| Same at 1.62 V and 125 C | -4.51% | -4.43% | -4.86% |
+| Worst deviation from the best straight line, the corner's own point | 0.023% of full scale | 0.020% | 0.027% |
+| Same at 1.62 V and 125 C | 0.029% | 0.030% | 0.029% |
+| Two-tone error over 64 windows, the corner's own point | 0.110% | 0.104% | 0.124% |
+| Same at 1.62 V and 125 C | 0.129% | 0.131% | 0.127% |
 
-Full scale holds at every corner with no clipping, because the OTA saturates at 1.44 V differential at tt.
-The deviation from a straight line is the model's estimated noise, because the model holds no nonlinearity
-below saturation. The transistors' own nonlinearity is judged by the two-tone row, and a frozen 80 mV
-window on the transistors at slow reached 0.798 V within 0.03% of the gain at 20 mV in the review of the
-first cut. The gain at slow and fast is the 27 C trim carried to -40 and 125 C, as the trim row shows.
+Full scale holds at every corner and at 1.62 V and 125 C with no clipping, because the OTA saturates
+near 1.44 V differential. The windows at +-80 mV reach only 0.75 to 0.76 V at 1.62 V and 125 C because the
+27 C trim leaves the gain 4.4 to 4.9% low there (finding R3), not for want of headroom. The deviation from
+a straight line grows from 0.020 to 0.027% of full scale to 0.029 to 0.030% at 1.62 V and 125 C, where the
+OTA's gain near full scale falls to 56 to 58 dB (Drawn cells), and the rest of it is the model's estimated
+noise. The gain at slow and fast is the 27 C trim carried to -40 and 125 C, as the trim row shows. The
+transistors' own nonlinearity is judged by the two-tone row.
 
 ## Sequencer
 
@@ -181,40 +249,68 @@ with CORNERS = slow fast, a 5% derate in `flow/constraint.sdc` and a hold margin
 | Cells, area | 506 logic cells, 4150 um2 of cells in 9196 um2 of core | flow |
 
 The worst setup path is the release of rst_n at the falling-edge registers, and the worst hold path is
-freeze into its register at the fast corner. The flow takes about 6 minutes on 2 cores. The planted logic
-fault (`tests/faults/first_tap_mirrored.patch`) gives 133 failures. Neither KLayout's nor Magic's DRC,
-nor LVS, was run on the sequencer's GDS, because it is a flow result that the macro's own layout does not
-yet hold.
+freeze into its register at the fast corner. The planted logic fault
+(`tests/faults/first_tap_mirrored.patch`) gives 133 failures. Neither KLayout's nor Magic's DRC, nor LVS,
+was run on the sequencer's GDS, because it is a flow result that the macro's own layout does not yet hold.
 
 ## Drawn cells
 
-The mixer, the OTA, the CMFB switches and the reset switches are drawn by the Magic scripts under
-`layout/`, one a cell, from the PDK's device generators. `make layout` writes their GDS into
-`build/layout/`, and `make layout-png` redraws the pictures below from it. The input pair is a 4 by 10
-array of fingers in ABBA and BAAB rows with a dummy at each row end, in an n-well of its own tied to the
-tail. The folding sinks share one row whose stripes give both sides one centroid, the PMOS sources are
-interdigitated, and the switch cells mirror their p and n halves about the differential axis. Every
-resistor and capacitor stays a schematic PDK device in `hodra_integrator` with its estimated wire loads.
+Every transistor of the channel is drawn by the Magic scripts under `layout/`, one a cell, from the PDK's
+device generators. `make layout` writes their GDS into `build/layout/`, and `make layout-png` redraws the
+pictures below from it. The input pair is a 4 by 10 array of fingers in ABBA and BAAB rows with a dummy at
+each row end, in an n-well of its own tied to the tail. The folding sinks stand in two rows, AB and BA,
+with a dummy at each end and fold buses of equal length, and the PMOS sources are interdigitated with a
+dummy at each end. The switch cells, the gain bank among them, mirror their p and n halves about the
+differential axis. The offset DAC's 31 unit sources form a common-centroid array with a ring of dummies,
+each bit's units spread about the centre and its steering pair mirrored about the axis, and the bias
+cell's mirror legs are interdigitated with the reference diode between end dummies. Every resistor and
+capacitor stays a schematic PDK device in `hodra_integrator` with its estimated wire loads.
 
-The channel's benches simulate each drawn cell from its capacitance-only extraction. Each cell also has
-a configuration of its own in `signoff/` with DRC (KLayout and Magic), LVS (netgen) and one row on the
-extracted cell. The figures below come from one `signoff run` of each configuration.
+Each cell has a configuration of its own in `signoff/` with DRC (KLayout and Magic), LVS (netgen) and rows
+on the extracted cell alone. The figures below come from one `signoff run` of each configuration.
 
 | Cell | Area | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| hodra_ota | 36301 um2 | differential DC gain | at least 70 dB | 75.5 dB | 75.1 dB | 73.9 dB |
+| hodra_ota | 59204 um2 | differential DC gain | at least 70 dB | 74.3 dB | 73.4 dB | 74.2 dB |
+| | | gain with the outputs at 0.4 and 1.2 V, 1.62 V, -40 C | at least 66 dB | 69.5 dB | 70.1 dB | 68.8 dB |
+| | | same at 125 C (pending) | at least 66 dB | 57.1 dB | 58.1 dB | 55.7 dB |
+| | | foldp against foldn capacitance | at most 5% | under 0.1% | under 0.1% | under 0.1% |
+| | | srcp against srcn capacitance | at most 5% | 0.35% | 0.39% | 0.29% |
 | hodra_mixer | 233 um2 | worst gate on-resistance, 0.5 to 0.9 V | at most 20 kOhm | 2.63 kOhm | 16.5 kOhm | 1.41 kOhm |
 | hodra_reset | 161 um2 | gate on-resistance at 0.8 V, -40 and 125 C | at most 7 kOhm | 0.56 kOhm | 2.82 kOhm | 0.34 kOhm |
 | hodra_cmfb | 663 um2 | worst switch on-resistance | at most 1000 kOhm | 20.0 kOhm | 83.3 kOhm | 7.98 kOhm |
+| hodra_offset_dac | 8564 um2 | worst code step against the mean step | at most 0.5 LSB | 0.016 LSB | 0.019 LSB | 0.017 LSB |
+| hodra_gain_bank | 1550 um2 | worst join gate on-resistance, 0.7 to 0.9 V | at most 160 kOhm | 6.70 kOhm | 66.0 kOhm | 3.22 kOhm |
+| hodra_bias | 21588 um2 | worst mirrored current against its ideal | at most 10% | 3.57% | 4.60% | 5.38% |
 
 The mixer's bound keeps its gates under 0.5% of the 4 MOhm input resistance, and the reset bound comes
-from settling 75 pF within 1 mV in the 3.9 us reset quarter after an overload. The OTA's planted layout
-fault (`tests/faults/pair_well_untied.patch`, the vias from the tail to the pair's well left out) fails
-LVS.
+from settling 75 pF within 1 mV in the 3.9 us reset quarter after an overload. The OTA's full-scale gain
+bound keeps the leak of a full-scale N = 127 window under 0.25%. Every cascode, source and sink of the OTA
+now stays saturated there with 30 mV or more to spare (schematic), but near the edge of saturation at
+125 C the cascodes' gm/gds falls to 11 to 17, so the row is missed at 125 C and stands in
+`signoff/pending` after this first attempt. The DAC's bound keeps every step monotonic, the bank's bound
+settles each trim capacitor to 0.1% within the 1.95 us before the read, and the bias bound keeps power
+under 60 uW and the tail's noise within the noise row's margin. The OTA's planted layout fault
+(`tests/faults/pair_well_untied.patch`, the vias from the tail to the pair's well left out) fails LVS.
+
+The channel's benches simulate the mixer, OTA, CMFB switches and reset switches from their capacitance-only
+extraction and keep the bias, the offset DAC and the gain bank on the schematic. One 127-chip window at tt
+(the power deck) took 110 s of CPU on the schematic of those three cells and 126 s with the DAC and bank
+extracted, run side by side, 15% more, because the DAC's extraction holds its 29 dummy units as devices
+(80 against 51). In a second side-by-side pair, with the bias extracted too (91 devices against 67), it
+took 143 s against 82 s, 73% more. Carried through the bench-by-bench count in Simulation time, the 142
+CPU-minutes of trim and tones in the two-core CI run would grow to about 245 and the run to about 135
+minutes, beyond CI's 120, so the three stay schematic in the channel and are signed off on their own
+extraction. Their extraction moved the power figure by under
+0.01 uW.
 
 | hodra_ota | hodra_mixer | hodra_reset | hodra_cmfb |
 |---|---|---|---|
 | ![OTA](doc/layout_hodra_ota.png) | ![mixer](doc/layout_hodra_mixer.png) | ![reset](doc/layout_hodra_reset.png) | ![CMFB](doc/layout_hodra_cmfb.png) |
+
+| hodra_offset_dac | hodra_gain_bank | hodra_bias |
+|---|---|---|
+| ![DAC](doc/layout_hodra_offset_dac.png) | ![bank](doc/layout_hodra_gain_bank.png) | ![bias](doc/layout_hodra_bias.png) |
 
 ## Crossed corners
 
@@ -222,9 +318,11 @@ The locked corners pair slow transistors with cold, low supply and high resistor
 fast transistors with the opposite. `make crossed-corners` runs each block's shortest bench at the
 crossings that the specification's ranges allow, outside CI, and writes its table to
 `build/crossed/table.md`. Its configurations in `crossed/` add two corners to the project's own (slow
-transistors with resistors and capacitors low, fast transistors with them high). The figures below come
-from one run of the target, with the drawn cells extracted and the bias, DAC and gain bank on the
-schematic. The loop margins are the worst of the bench's three states.
+transistors with resistors and capacitors low, fast transistors with them high).
+
+The table below is from one run of the target with the OTA as first drawn, before its re-bias for
+full-scale headroom (finding D1), and was not run again on the present OTA. The loop margins are the worst
+of the bench's three states.
 
 | Row | Limit | ss, RC high, 1.62 V, 125 C | ff, RC low, 1.62 V, 125 C | ss, RC low, 1.62 V, -40 C | ss, RC low, 1.62 V, 125 C | ff, RC high, 1.62 V, 125 C | ff, RC high, 1.98 V, -40 C |
 |---|---|---|---|---|---|---|---|
@@ -238,73 +336,25 @@ schematic. The loop margins are the worst of the bench's three states.
 | Reset gate on-resistance (kOhm) | at most 7 | 1.48 | 0.76 | 2.82 | 1.48 | 0.76 | 0.22 |
 | CMFB switch on-resistance (kOhm) | at most 1000 | 37.1 | 17.8 | 83.3 | 37.1 | 17.8 | 7.84 |
 
-Every row holds at every crossing. The noise stays within 700 nV/rtHz but exceeds the 600 nV/rtHz stretch
-at two crossings, slow and fast transistors with high resistors at 1.62 V and 125 C, because the pair's
-gm falls at 125 C while the resistors' own noise and the noise gain rise. The first run of the target
-gave no reset figure at any crossing, because the reset bench then read the tail's Vdsat from an OTA
-device that the extraction renames. The bench was mended, and every figure above comes from a second whole run. The
-tail headroom is the project's own stretch row in `crossed/hodra.toml`. The long channel transients
-(tones, trim, power, start-up) are not run at the crossings.
+Every row held at every crossing then. The noise stayed within 700 nV/rtHz but exceeded the 600 nV/rtHz
+stretch at two crossings, slow and fast transistors with high resistors at 1.62 V and 125 C, because the
+pair's gm falls at 125 C while the resistors' own noise and the noise gain rise. The tail headroom is the
+project's own stretch row in `crossed/hodra.toml`. The long channel transients (tones, trim, power,
+start-up) are not run at the crossings.
 
-## Tools
-
-The project needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Verilator 5 (5.046 is
-installed here) for the model, OpenROAD with ORFS under `$FLOW_HOME` and Yosys for the sequencer's flow,
-Magic, Netgen and KLayout for the drawn cells, Python 3 with its venv module, GNU make, the SKY130 PDK
-under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification against
-the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`.
-
-## Commands
-
-Run the main job, two-tone windows of the whole channel at tt, with
-
-    make demo
-
-and the tests of the measurement scripts, the model and the sequencer (its full bench and reset test)
-with
-
-    make test
-
-Both commands first build a virtual environment in `build/venv` and install NumPy, pytest, Matplotlib and KLayout
-into it from `requirements.txt`, so they need nothing but `python3 -m venv` and access to PyPI. The
-environment is built again when `requirements.txt` changes. The benches' scripts run as `python3`, so
-the demo puts `build/venv/bin` first in `PATH`.
-
-The demo runs `signoff sim signoff/hodra.toml tones --corner tt` into `build/demo/signoff` and prints a
-progress line every minute while the transient and the block runs go on. It stops with an error if the
-simulation has not ended after 45 minutes or if `signoff sim` fails. When the simulation ends, the demo
-prints the output of `signoff sim`, runs the bench's own script on the window record, and prints a table
-of the tone windows, the two-tone error and the model's windows beside the transistors'. The plot of the
-windows against their ideal goes to `build/demo/windows.png`.
-
-| Column | Meaning |
-|---|---|
-| Measured | window output at the falling edge of sample |
-| Ideal | measured gain times the chip-weighted integral of the input over the window |
-| Error | measured, less the zero-input running window, less the ideal |
-| Model | the model's window on the same input, from the bench's block runs |
-
-You can rebuild the table and plot from an earlier record without a simulation (the model's column then
-stays out):
-
-    build/venv/bin/python3 scripts/demo.py --record build/demo/signoff/spec/tones/tt/waves.txt
-
-Other targets:
+## Other targets
 
 | Target | What it does |
 |---|---|
-| `make all` | the sequencer's co-simulation image, the four drawn cells' GDS and the model's two Verilator binaries |
+| `make all` | the sequencer's co-simulation image, the drawn cells' GDS and the model's two Verilator binaries |
 | `make layout`, `make layout-png` | the drawn cells into `build/layout/`, and their pictures in `doc/` |
 | `make model`, `make model-test` | the model's binaries, and a trim of a synthetic parameter file |
-| `make model-records` | the long model records at tt, slow and fast, outside CI (below) |
+| `make model-records` | the long model records at tt, slow and fast, outside CI |
 | `make flow` | the sequencer through ORFS into `build/flow/`, with its figures |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make datasheet` | the datasheet's plots and its table of rows, from the last whole run in `build/signoff/hodra/` |
-| `make crossed-corners` | the crossed-corner table described below, outside CI |
-
-`.ci/run` installs what it uses, builds everything from source, runs `make test`, prints `signoff/pending`
-and runs `signoff run` on each configuration in `signoff/`. It passes on SIGNOFF PASS or OPEN only.
+| `make crossed-corners` | the crossed-corner table, outside CI |
+| `make startup-cases` | the start-up bench on patched copies of the recorded variants, outside CI |
 
 ## Ports
 
@@ -339,46 +389,74 @@ reports exactly one completed window. long, member and freeze are registered at 
 
 Chip bit 0 is +1 (straight) and bit 1 is -1 (crossed). phi_a and phi_b never overlap and repeat every chip.
 
+The testbenches take the clock from one definition, `benches/clock.spice`: a 256 kHz pulse of the supply
+with 5 ns ramps through 1 kOhm, whose edges cross half the supply 2.5 ns after each tick and half tick. The
+trim bench reads its period and phase from that file to place its windows, and the power, reset and
+start-up benches check that each window is captured where the schedule puts it, so a lost clock edge
+fails them.
+
 ## Simulation time
 
-The figures below are CPU time on one thread. Steps a chip are the transient's time points over the chips
-simulated.
+The figures below are CPU time on one thread, and wall time where it is given. Steps a chip are the
+transient's time points over the chips simulated. A whole run keeps every core busy, and under that load
+the CPU time of one transient is about twice what it is alone.
 
-| Run | Steps a chip | CPU time | Aim |
-|---|---|---|---|
-| One 127-chip window at tt, first cut on the schematic, trtol cut to 1 (power bench) | 238 | 115 s | 60 s |
-| Same, four cells extracted, `xtrtol` 7 (`signoff sim signoff/hodra.toml power --corner tt`) | 192 | 170 s | 60 s |
-| Trim run at a corner, codes searched on the transistors (earlier whole run) | | 47 to 49 min | |
-| Trim run at tt, codes from the model, alone on the machine (`signoff sim ... trim --corner tt`) | | 30.2 min, 14 min wall | |
-| Trim run at a corner, codes from the model (whole run below) | | 41 to 42 min | |
-| Trim run of a mismatch sample (whole run below) | | 24 to 28 min | |
-| Block runs for the model, one set (tones and trim benches) | | 0.7 to 1.5 min | |
-| Whole `signoff run signoff/hodra.toml` on 8 cores, sharing them with other runs (earlier) | | 414 min (63.7 min wall) | 200 min |
-| Whole `signoff run signoff/hodra.toml` on 8 cores (run above) | | 59 min wall | 200 min |
-| Whole `.ci/run` in a clean clone on 8 cores, every configuration, build and tests included | | 452 min (69 min wall) | |
+| Run | Steps a chip | CPU time | Wall time | Aim |
+|---|---|---|---|---|
+| One 127-chip window at tt (power deck), previous release's OTA, side by side with the next run on an idle machine | 192 | 62 s | | 60 s |
+| Same, this release's OTA | 192 | 71 s | | 60 s |
+| 350 us slice of the power deck at tt, pulse clock, 1 us cap, six slices side by side on 8 cores | 189 | 14.4 s | | |
+| Same slice, clock as an event source, 0.5 us cap (not kept, below) | 122 | 9.1 s | | |
+| Trim run at tt alone, previous release (`signoff sim signoff/hodra.toml trim --corner tt`) | | 30.2 min | 14 min | |
+| Same, this release, with `--samples 0` | | 15.4 min | 3.8 min | |
+| Trim run at a corner, whole run on 8 cores, previous release | | 41 to 42 min | | |
+| Same, this release, five transients side by side (the run of Results) | | 25 to 26 min | | |
+| Same, one transient at a time (two-core CI run) | | 14.3 to 15.5 min | | |
+| Trim run of a mismatch sample, whole run on 8 cores, previous release | | 24 to 28 min | | |
+| Same, this release, five transients side by side (the run of Results) | | 14.1 to 15.0 min | | |
+| Same, one transient at a time (two-core CI run) | | 8.6 to 10.7 min | | |
+| Whole `signoff run signoff/hodra.toml` on 8 cores, previous release | | 414 to 416 min | 59 to 62 min | 200 min, 30 min |
+| Same, this release, transients side by side (the run of Results) | | 245 min | 34.5 min | 200 min, 30 min |
+| Whole `.ci/run` in a clean clone on 8 cores, previous release | | 416 to 452 min | 60 to 69 min | 200 min, 30 min |
+| Same, this release | | 211 min | 34.1 min | 200 min, 30 min |
+| Whole `.ci/run` in a clean clone pinned to two cores (`taskset -c 0,1`), this release | | 170 min | 88.1 min | 110 min wall |
 
-With its codes from the model, the trim bench no longer simulates the offset search, its check and the
-gain search on the transistors. It measures the untrimmed window and the five points, in three
-transients side by side, after about a minute of block runs. A corner's run took 41 to 42 CPU-minutes in
-the whole run, against 47 to 49 before, and 30 when it ran alone. In the whole run the eleven trim runs
-each start three ngspice processes on 8 cores, and the CPU time of a run grows by about a third under that
-load. A mismatch sample's run did not fall,
-because it never searched the gain and its offset search was short. The clean-clone CI run shared the
-machine with one run of `make model-records` and gave the same figures as the run in Results. Its
-signoff run of `signoff/hodra.toml` took 62 minutes for the rows and 2.6 for the planted faults.
+Bench by bench, the whole run of Results and the two-core CI run spent their CPU as follows. Chips count
+every transient's lead-in.
 
-Counted on a 520 us slice of the power deck at tt on the schematic, each clock edge (eight a chip) costs
-16 to 17 steps, four on its 5 ns ramp and twelve to grow back, because ngspice starts at a tenth of the
-step after a breakpoint and at most doubles it each step. These edges alone cost about 130 steps a chip.
-A half tick in which a sequencer output switches costs 40 to 46 steps, because ngspice cuts trtol from 7
-to 1 in any circuit that holds XSPICE devices and then resolves each PDK buffer edge in steps of 2 to 30
-ps. With about five such events a chip they cost about 110 steps. The channel's benches therefore set
-`xtrtol` back to 7 (in `signoff/hodra.toml` and the trim bench's own decks), which took the two-tone deck
-at tt from 236 to 182 steps a chip while its four window errors moved by under 6 uV against a run with a
-0.2 us step cap.
+| Bench | Chips a run, previous release | Chips a run, this release | CPU, run of Results | CPU, two-core CI |
+|---|---|---|---|---|
+| Trim, three corners | 1,518 | 1,274 | 77.5 min | 44.7 min |
+| Trim, eight mismatch samples | 888 | 644 | 117.4 min | 78.1 min |
+| Tones, three corners | 506 | 443 | 24.0 min | 19.0 min |
+| Power, noise, loop, reset, start-up, sequencer, flow and planted faults | | | 26.0 min | 28.2 min, with the build, the tests and the other configurations |
 
-The extracted cells did not give that time back. The OTA's extraction holds 76 devices where its
-schematic had 30 (every finger and dummy of the pair is a device), and the offset DAC's units are 31
-instances, so each step costs nearly twice the CPU it did. The aims of 60 s a window and 200 CPU-minutes
-for the whole run are still missed and stand in `signoff/pending`. On a 2-core machine the whole run
-would take over 3 hours, beyond CI's 2 hours.
+Four changes took the time. The trim bench measures each of its five points in a transient of its own,
+at its own supply and temperature, so it simulates no settle window after a supply step, and it no longer
+simulates the untrimmed window, whose figure the block runs give (Real-number model). The tones deck starts
+with its frozen gain windows and drops the lead-in window it had. Every bench starts one ngspice process at
+a time, because the sign-off tool already runs a job on every core, and processes that share a core took
+about twice the CPU time each: in the run of Results, whose trim still ran its five transients side by
+side, a sample's 127-chip transient took 150 to 170 s against 71 s for the same window alone (failure
+notes). The bias, DAC and bank stay schematic in the channel, because their extraction made a window 73%
+dearer (Drawn cells).
+
+The clock was also tried as an XSPICE event source (d_osc) wired straight into the co-simulated
+sequencer, because ngspice cuts its step to a tenth after each corner of the pulse source. The slice above
+fell from 189 to 122 steps a chip, and the whole 2,010 us power deck ran, but the longer trim and tones
+decks failed: 35 of 45 trim transients at tt crashed inside Icarus's co-simulation shim, which removed a
+stop callback that had already run, and the tones deck reported a time reversal in the shim when ngspice
+redid a step that the co-simulator had already taken. Every deck therefore keeps the pulse clock of
+`benches/clock.spice` through 1 kOhm at a 1 us cap, which agreed with a 50 ns reference within 0.01% on the
+supply current in the slice (52.336 against 52.335 uW). No solver option was changed.
+
+The review's budget, done again on the measured figures: the rows need 3 x 1,274 + 8 x 644 = 8,974
+chips of trim and 3 x 443 = 1,329 of tones, which the benches now simulate with no more than 1.7 chips of
+lead-in a transient. At 0.55 s a chip, one window's cost with one ngspice process on an otherwise idle
+machine, they would take 94 CPU-minutes. In the two-core CI run they took 0.63 to 0.89 s a chip and,
+with their block runs, 142 CPU-minutes, and everything else, the build and tests included, 28 more. The
+whole `.ci/run` therefore took 170 CPU-minutes and 88 minutes of wall time on two cores, within the aims of 200 CPU-minutes and 110
+minutes, with every figure equal to the run of Results. On 8 cores the same `.ci/run` in a clean clone took 211 CPU-minutes and
+34.1 minutes, just over both aims, because eight busy cores make each transient dearer again (a corner's
+trim run 20.1 to 20.6 CPU-minutes against 14.3 to 15.5 on two cores). One 127-chip window still costs
+71 s of CPU against the 60 s aimed at, and stands in `signoff/pending`.

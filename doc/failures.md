@@ -241,3 +241,11 @@ bars that stopped at the ring's diffusion left li and met1 gaps under the spacin
 their contacts 0.5 um from their ends and run to the ring's centreline. The DAC's vbd vias stuck out past
 the generator's gate met1 and got a pad under each via. The OTA's vdd buses ended 0.02 um short of the
 moved ring's vias, and its split cascode output buses failed LVS until both were extended.
+
+## Transients sharing a core
+The trim bench first ran its five measuring transients side by side, as the earlier trim ran its three
+temperatures. In the whole sign-off run on 8 cores, where the tool already runs a job on every core, each
+127-chip sample transient then took 150 to 170 s of CPU, and in a run pinned to two cores a corner's
+255-chip transients took 290 to 350 s each, against 71 s for a 127-chip window alone on a core. Processes
+that share a core take about twice the CPU time each. The trim, tones and block runs now start one ngspice
+process at a time.
