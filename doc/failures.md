@@ -249,3 +249,13 @@ temperatures. In the whole sign-off run on 8 cores, where the tool already runs 
 255-chip transients took 290 to 350 s each, against 71 s for a 127-chip window alone on a core. Processes
 that share a core take about twice the CPU time each. The trim, tones and block runs now start one ngspice
 process at a time.
+
+## Bias cell and bank bench
+LVS of the first bias layout found 155 nets, because the dummies' vss gate track and the row's vss source
+track shared one key, so the gate track replaced the source track. Gate tracks now have keys of their
+own. The extracted tail current then came out 5.4% low against 0.8% in the schematic at tt, because the
+tail diode was drawn as two 10 um fingers and the kit's models bin by finger width. The fingers now have
+the schematic's and the OTA's widths, and the two replica cascodes are written in the schematic as the
+fingers drawn. Magic moved the ibias label from met3 onto a via2, so each port label sits at its trunk's
+end, clear of the vias. In the bank's on-resistance deck, ngspice did not expand `$&low_$switch` inside
+`echo`, which voided the run, so the loop computes plain vectors and echoes those.
