@@ -32,8 +32,9 @@ xdps pcas vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=4 ad=0.49 as=0.49 pd=
 * nmos cascode bias
 * A cascode replica at the cascodes' current density on a sink replica. The sink replica's gate
 * sits at vbnc, so it runs in triode with a Vds that follows the sinks' Vdsat over temperature.
-* Its width sets the folding nodes 34 to 56 mV above the sinks' Vdsat, which leaves the cascode
-* 35 mV or more with outn at 0.4 V (schematic, same points as above).
+* Its width sets the folding nodes 34 to 56 mV above the sinks' Vdsat (schematic, same points as
+* above). With outn at 0.4 V at 125 C that leaves the cascode 3.1 to 3.3 kT/q of Vds (extracted
+* OTA), short of the 5 kT/q that a weak-inversion cascode needs, so its gain is least there.
 xsnc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xdnc vbnc vbnc ncas vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=2.2 as=2.2 pd=16 ps=16
 xdns ncas vbnc vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=20 ad=0.73 as=0.73 pd=5.6 ps=5.6

@@ -19,8 +19,8 @@ xin2 foldn vgn tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=2 ad=73 as=73 pd=50
 * L of 40 um, which halves the flicker and thermal current noise of a single L = 20 um device.
 * The kit's models stop at L = 20 um. The short device at the folding node keeps its Cgd, and
 * so the folding node's pole, low. The width, 1.8 times the first cut's, holds Vdsat near
-* 0.245 V at ss, 125 C, so outn at 0.4 V leaves room for the cascode. Every finger is its own
-* instance.
+* 0.245 V at ss, 125 C, so outn at 0.4 V at 125 C still leaves the cascode 108 to 114 mV. Every
+* finger is its own instance.
 xsink1t1 foldp ctl sinkp1b vss sky130_fd_pr__nfet_01v8 w=21.5 l=4 ad=3.1 as=3.1 pd=22 ps=22
 xsink1m1 sinkp1b ctl sinkp1a vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
 xsink1s1 sinkp1a ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 pd=22 ps=22
@@ -48,20 +48,23 @@ xsink2s4 sinkn4a ctl vss vss sky130_fd_pr__nfet_01v8 w=21.5 l=18 ad=3.1 as=3.1 p
 
 * nmos cascodes
 * Wide to stay in weak inversion. L = 2 um, because their source capacitance sets the folding
-* nodes' pole.
+* nodes' pole. In weak inversion a cascode keeps its output resistance only with a Vds of about
+* 5 kT/q, which BSIM's Vdsat does not show. At full scale and 1.62 V it keeps about 10 kT/q at
+* -40 C but only 3.1 to 3.3 kT/q at 125 C, where its incremental gain falls.
 * The foldp branch drives outn, so outp - outn follows +(vgp - vgn).
 xcn1 outn vbnc foldp vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=8.7 as=8.7 pd=61 ps=61
 xcn2 outp vbnc foldn vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=8.7 as=8.7 pd=61 ps=61
 
 * pmos cascodes
-* L = 4 um for output resistance, wide for a low Vdsat at the top of the swing.
+* L = 4 um for output resistance, wide to stay in weak inversion at the top of the swing. At
+* full scale and 1.62 V they keep 10.7 to 11.3 kT/q of Vds at -40 C and 4.2 to 4.5 kT/q at 125 C.
 xcp1 outn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=17.4 as=17.4 pd=121 ps=121
 xcp2 outp vbpc srcp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=17.4 as=17.4 pd=121 ps=121
 
 * pmos sources
 * Four units of the bias diode. W/L = 1 holds Vdsat near 0.22 to 0.24 V at 125 C, which leaves the
-* cascode its Vdsat and margin with outp at 1.2 V and vdd at 1.62 V. Each unit is its own
-* instance, because copies made with m share one mismatch draw.
+* cascode 142 to 153 mV with outp at 1.2 V and vdd at 1.62 V. Each unit is its own instance,
+* because copies made with m share one mismatch draw.
 xsrc1a srcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xsrc1b srcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xsrc1c srcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6

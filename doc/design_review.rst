@@ -2,11 +2,12 @@ Design review findings
 ======================
 
 The channel plan was reviewed before design work, by reading and hand calculation against the
-specification and the kit's model files. A second review of the plan added the cases S1 to S3, the review
-of the first cut C1 to C5, the review of the drawn core D1 to D4 and N1 to N3, and the review of the
-changes for cost, headroom and the last drawn cells P1 to P6. Each row gives the failing case, its
-severity, the fix now in the design, and the bench, test or run that covers it. Where the covering test
-is not built yet or a figure is still missed, the row says so, and the item stands in ``signoff/pending``.
+specification and the kit's model files. A second review of the plan added the cases S1 to S3. Later
+reviews added C1 to C5 (the first cut), D1 to D4 and N1 to N3 (the drawn core), P1 to P6 (the changes for
+cost, headroom and the last drawn cells), H1 and H2 (the re-biased OTA) and Q2 (the plan for the
+passives). Each row gives the failing case, its severity, the fix now in the design, and the bench, test
+or run that covers it. Where the covering test is not built yet or a figure is still missed, the row says
+so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -168,14 +169,14 @@ is not built yet or a figure is still missed, the row says so, and the item stan
      - medium
      - The sinks are 1.8 times wider at the same length, built as L = 4, 18 and 18 um stacks, the PMOS sources
        run at W/L = 1 and the cascodes at L = 4 (PMOS) and 60/2 (NMOS). vbnc comes from a cascode replica on a
-       sink replica held in triode and vbpc from its PMOS counterpart, so both track temperature. Every
-       cascode, source and sink keeps 30 mV or more of Vds - Vdsat at full scale at 1.62 V, -40 and 125 C,
-       tt, ss and ff (schematic). The model's gain follows the output level.
-     - The ``swing_gain`` row of ``signoff/ota.toml`` (outputs held at 0.4 and 1.2 V, 1.62 V, -40 and 125 C,
-       every corner, extracted) against 66 dB, the gain that keeps the leak of a full-scale N = 127 window
-       under 0.25%: 69.5, 70.1 and 68.8 dB at -40 C and 57.1, 58.1 and 55.7 dB at 125 C (tt, slow, fast). The row is missed at 125 C after this first attempt and stands in
-       ``signoff/pending``. Noise at fast, the common-mode margin and start-up at fast were rerun (README,
-       Results), and ``make model-records`` gives full scale at 1.62 V and 125 C at each corner.
+       sink replica held in triode and vbpc from its PMOS counterpart, so both track temperature. At full
+       scale, 1.62 V and 125 C the cascodes keep 3.1 to 4.5 kT/q of Vds (H2), and the window error is
+       bounded by the secant gain (H1). The model's gain follows the output level.
+     - The ``secant_gain`` row of ``signoff/ota.toml`` (H1, Q2) and the incremental rows ``swing_gain``
+       (-40 C, met: 69.5, 70.1 and 68.8 dB against 66, tt, slow, fast, extracted) and ``swing_gain_hot``
+       (125 C: 57.1, 58.1 and 55.7 dB, pending after one attempt, H1). Noise at fast, the common-mode margin
+       and start-up at fast were rerun (README, Results), and ``make model-records`` gives full scale at
+       1.62 V and 125 C at each corner.
    * - D2
      - The folding sinks were nested, not interdigitated, and had no dummies, so foldp carried twice the
        sink-side diffusion of foldn and 131 against 111 fF.
@@ -265,3 +266,38 @@ is not built yet or a figure is still missed, the row says so, and the item stan
      - No deck holds an event clock, and the power deck keeps the pulse clock at its 1 us cap, which agreed
        with the reference within 0.01% (52.336 against 52.335 uW in a 350 us slice at tt).
      - The slice comparison, recorded in README, Simulation time.
+   * - H1
+     - The full-scale gain row read the incremental gain at the end of the ramp (57.1, 58.1 and 55.7 dB at
+       1.62 V, 125 C, tt, ss, ff) against a bound derived for a gain that is constant along the ramp. The
+       window's leak is v/(A R C) with A the secant gain (output over input error), which is least at full
+       scale.
+     - medium
+     - A row on the secant gain at every held level of the model's block run, -0.8 to +0.8 V differential,
+       at 1.62 V, -40 and 125 C, every corner, bounded at 68 dB (Q2). The incremental row stays binding:
+       its -40 C points as ``swing_gain`` and its 125 C points as ``swing_gain_hot``, which stands in
+       ``signoff/pending`` after one attempt, because the sign-off tool judges a row as one item. Gain
+       boosting, which would lift the incremental figure, would spend 4.5 to 6.3 uW of the 6.7 uW left under
+       60 uW for none of the window's error, so it is not added.
+     - ``benches/ota_swing.sp`` with ``scripts/ota_swing.py`` (tests in ``tests/test_ota_swing.py``) at
+       1.62 V, -40 and 125 C, every corner, extracted: secant gain 72.4, 72.7 and 72.1 dB at -40 C and
+       69.3, 70.1 and 68.5 dB at 125 C (tt, slow, fast), and the full-scale window error integrated from the
+       held levels at the lowest trimmed R C, 0.14 to 0.15% at -40 C and 0.16, 0.15 and 0.18% at 125 C,
+       against 0.25%. It prints both gains (one ``signoff sim`` run at each corner and temperature).
+   * - H2
+     - The comments and the pending text called 30 mV over BSIM's Vdsat saturation for the OTA's cascodes,
+       which run in weak inversion and need a Vds of about 4 to 5 kT/q for their output resistance.
+     - low
+     - The OTA and bias comments, the pending row and the docs give each cascode's Vds in kT/q, with the
+       5 kT/q criterion. Any later re-sizing is to be based on it.
+     - The swing bench prints the least Vds of the NMOS cascodes on the low output and of the PMOS cascodes
+       on the high output at full scale, in kT/q from node voltages: 10.0 to 10.3 and 10.7 to 11.3 at -40 C,
+       3.1 to 3.3 and 4.2 to 4.5 at 125 C (1.62 V, tt, slow, fast, extracted).
+   * - Q2
+     - A 66 dB bound on the secant gain lets a full-scale window err by up to (1 + T/2RC)/A = 0.298%, and
+       0.309% at the lowest trimmed R C, and turning the incremental row into a stretch row would stop its
+       met -40 C points from gating.
+     - medium
+     - The secant row is bounded at 68 dB, with the lowest trimmed R C (191.4 us, from the trim row's +4.50%)
+       in its derivation: T/2RC = 5.16, so 68 dB keeps the error within 0.245%. The incremental row stays
+       binding at -40 C.
+     - As H1. The swing bench's window error uses T = 1976.6 us and R C = 191.4 us.

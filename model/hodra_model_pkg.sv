@@ -179,7 +179,7 @@ package hodra_model_pkg;
   // OTA gain at an output level
   // The block run gives the secant gain, output over input error, at fixed levels. Its inverse is
   // interpolated linearly between them and held beyond the outermost, so the leak follows the
-  // cascodes as they near the edge of saturation.
+  // cascodes as their Vds shrinks toward a few kT/q at full scale.
   function automatic real gain_at(input channel_parameters parameters, input real level);
     real nodes[SWING_LEVELS + 1];
     real inverse[SWING_LEVELS + 1];

@@ -234,16 +234,16 @@ def check_channel_order(root):
                                f"({expected})")
 
 
-def swing_gains(ota):
+def swing_gains(ota, source="model_ota"):
     """Secant gain at each held level: output over the input error beyond the OTA's own offset."""
     gains = {}
     for k, level in enumerate(SWING_LEVELS):
         out = ota[f"held_out_{k}"]
         if abs(out - level) > 0.02:
-            raise waves.InputError(f"model_ota: the held output is {out:.4g} V where {level:g} V was forced")
+            raise waves.InputError(f"{source}: the held output is {out:.4g} V where {level:g} V was forced")
         error = ota[f"held_error_{k}"] - ota["held_error_rest"]
         if error * out <= 0:
-            raise waves.InputError(f"model_ota: the input error at {level:g} V has the wrong sign ({error:.4g} V)")
+            raise waves.InputError(f"{source}: the input error at {level:g} V has the wrong sign ({error:.4g} V)")
         gains[f"swing_gain_{k}"] = out / error
     return gains
 

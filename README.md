@@ -153,7 +153,7 @@ while the mixer is straight (p = +1) or crossed (p = -1). The output holds while
 hold quarter, goes to voffset while reset is high, and clips at the OTA's saturated swing. A(vout) is the
 OTA's gain at the output level: the block run gives the output over the input error at eight held levels
 from -0.8 to +0.8 V differential and the small-signal gain at rest, and the model interpolates 1/A between
-them, so its leak grows as the cascodes near the edge of saturation at full scale. n(t) is white noise from
+them, so its leak grows as the cascodes' Vds shrinks toward a few kT/q at full scale. n(t) is white noise from
 a seeded generator, with the input-referred density that `.noise` gives at 10 kHz, so the model's noise is
 an estimate and says so. Every parameter comes from short block simulations that the tones and trim
 benches make themselves at the same corner, or for the same mismatch sample, through the header and
@@ -217,13 +217,13 @@ target and are the model's.
 | Two-tone error over 64 windows, the corner's own point | 0.110% | 0.104% | 0.124% |
 | Same at 1.62 V and 125 C | 0.129% | 0.131% | 0.127% |
 
-Full scale holds at every corner and at 1.62 V and 125 C with no clipping, because the OTA saturates
-near 1.44 V differential. The windows at +-80 mV reach only 0.75 to 0.76 V at 1.62 V and 125 C because the
-27 C trim leaves the gain 4.4 to 4.9% low there (finding R3), not for want of headroom. The deviation from
-a straight line grows from 0.020 to 0.027% of full scale to 0.029 to 0.030% at 1.62 V and 125 C, where the
-OTA's gain near full scale falls to 56 to 58 dB (Drawn cells), and the rest of it is the model's estimated
-noise. The gain at slow and fast is the 27 C trim carried to -40 and 125 C, as the trim row shows. The
-transistors' own nonlinearity is judged by the two-tone row.
+Full scale holds at every corner and at 1.62 V and 125 C with no clipping, because the OTA saturates near
+1.44 V differential. The windows at +-80 mV reach only 0.75 to 0.76 V at 1.62 V and 125 C because the
+27 C trim leaves the gain 4.4 to 4.9% low there (finding R3), not for want of headroom. The deviation from a
+straight line grows from 0.020 to 0.027% of full scale to 0.029 to 0.030% at 1.62 V and 125 C, where the
+OTA's secant gain at full scale falls to 68.5 to 70.1 dB (56 to 58 dB incremental, Drawn cells), and the
+rest of it is the model's estimated noise. The gain at slow and fast is the 27 C trim carried to -40 and
+125 C, as the trim row shows. The transistors' own nonlinearity is judged by the two-tone row.
 
 ## Sequencer
 
@@ -274,6 +274,7 @@ on the extracted cell alone. The figures below come from one `signoff run` of ea
 | hodra_ota | 59204 um2 | differential DC gain | at least 70 dB | 74.3 dB | 73.4 dB | 74.2 dB |
 | | | gain with the outputs at 0.4 and 1.2 V, 1.62 V, -40 C | at least 66 dB | 69.5 dB | 70.1 dB | 68.8 dB |
 | | | same at 125 C (pending) | at least 66 dB | 57.1 dB | 58.1 dB | 55.7 dB |
+| | | least secant gain, outputs held at -0.8 to +0.8 V, 1.62 V, -40 and 125 C | at least 68 dB | 69.3 dB | 70.1 dB | 68.5 dB |
 | | | foldp against foldn capacitance | at most 5% | under 0.1% | under 0.1% | under 0.1% |
 | | | srcp against srcn capacitance | at most 5% | 0.35% | 0.39% | 0.29% |
 | hodra_mixer | 233 um2 | worst gate on-resistance, 0.5 to 0.9 V | at most 20 kOhm | 2.63 kOhm | 16.5 kOhm | 1.41 kOhm |
@@ -284,14 +285,20 @@ on the extracted cell alone. The figures below come from one `signoff run` of ea
 | hodra_bias | 21588 um2 | worst mirrored current against its ideal | at most 10% | 3.57% | 4.60% | 5.38% |
 
 The mixer's bound keeps its gates under 0.5% of the 4 MOhm input resistance, and the reset bound comes
-from settling 75 pF within 1 mV in the 3.9 us reset quarter after an overload. The OTA's full-scale gain
-bound keeps the leak of a full-scale N = 127 window under 0.25%. Every cascode, source and sink of the OTA
-now stays saturated there with 30 mV or more to spare (schematic), but near the edge of saturation at
-125 C the cascodes' gm/gds falls to 11 to 17, so the row is missed at 125 C and stands in
-`signoff/pending` after this first attempt. The DAC's bound keeps every step monotonic, the bank's bound
-settles each trim capacitor to 0.1% within the 1.95 us before the read, and the bias bound keeps power
-under 60 uW and the tail's noise within the noise row's margin. The OTA's planted layout fault
-(`tests/faults/pair_well_untied.patch`, the vias from the tail to the pair's well left out) fails LVS.
+from settling 75 pF within 1 mV in the 3.9 us reset quarter after an overload. A full-scale DC window
+falls short by up to (1 + T/2RC)/A, where A is the OTA's secant gain (output over input error), which is
+least at full scale. At the lowest trimmed R C of 191.4 us, 68 dB keeps that within 0.25%, and the swing
+bench integrates the error from its held levels: 0.14 to 0.15% at -40 C and 0.15 to 0.18% at 125 C. The
+incremental gain at full scale is bounded at 66 dB, the leak of a window at a constant gain. It is met at
+-40 C and missed at 125 C, where the cascodes keep a Vds of only 3.1 to 3.3 kT/q (NMOS, low output) and
+4.2 to 4.5 kT/q (PMOS, high output), short of the 5 kT/q that a weak-inversion cascode needs for its
+output resistance. Those points stand in `signoff/pending` after one attempt. Gain boosting would lift
+them at 4.5 to 6.3 uW of the 6.7 uW left under 60 uW, but would not reduce the window's error, so it is
+not added (findings H1 and H2 in `doc/design_review.rst`). The DAC's bound keeps every step monotonic,
+the bank's bound settles each trim capacitor to 0.1% within the 1.95 us before the read, and the bias
+bound keeps power under 60 uW and the tail's noise within the noise row's margin. The OTA's planted
+layout fault (`tests/faults/pair_well_untied.patch`, the vias from the tail to the pair's well left out)
+fails LVS.
 
 The channel's benches simulate the mixer, OTA, CMFB switches and reset switches from their capacitance-only
 extraction and keep the bias, the offset DAC and the gain bank on the schematic. One 127-chip window at tt

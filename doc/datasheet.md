@@ -172,9 +172,10 @@ Long records on the model (`make model-records`, one run, noise on):
 | Two-tone error over 64 windows | 0.110% | 0.104% | 0.124% |
 
 Below its 1.44 V saturation the model's only nonlinearity is the OTA's gain falling toward full scale,
-which its block run measures at eight output levels. At 1.62 V and 125 C, where that gain falls to 56 to
-58 dB, the deviation from a straight line rises from about 0.02% to 0.03% of full scale, and the rest is
-the model's estimated noise. The transistors' nonlinearity is judged by the two-tone row.
+which its block run measures at eight output levels as the secant gain (output over input error). At
+1.62 V and 125 C, where that gain falls to 68.5 to 70.1 dB at full scale, the deviation from a straight line
+rises from about 0.02% to 0.03% of full scale, and the rest is the model's estimated noise. The
+transistors' nonlinearity is judged by the two-tone row.
 
 ## Sequencer logic
 

@@ -222,9 +222,11 @@ dB at slow (schematic), so the cascodes went to L = 4 um. With 120 um cascodes a
 L = 20 and 20 um sinks, the folding nodes carried 2.65 pF instead of 0.81 pF (ff, 125 C, schematic) and the
 differential loop margin at fast fell to 49 degrees (extracted). Sinks built as L = 4, 18 and 18 um stacks
 and NMOS cascodes of 60/2 brought the folding nodes to 0.89 pF and the margin to 69 degrees. Every device
-then stays saturated at full scale, but the incremental gain there falls to 55.7 to 58.1 dB at 125 C,
-because the cascode on the low output keeps a gm/gds of only 17 (11 on the high side). That row stands
-in `signoff/pending` after this first attempt.
+then keeps a Vds above BSIM's Vdsat at full scale, but that is no test for the weak-inversion cascodes,
+which keep only 3.1 to 3.3 kT/q (NMOS, low output) and 4.2 to 4.5 kT/q (PMOS, high output) at 125 C, so the
+incremental gain there falls to 55.7 to 58.1 dB. The window's error depends on the secant gain, which stays
+at 68.5 dB or more, so a row on the secant gain now bounds it, and the incremental points at 125 C stand in
+`signoff/pending` after one attempt.
 
 ## Node capacitance probes
 The OTA's node-capacitance deck first read 119 fF, because the fixture's `vsig` carries `ac 1` and the OTA
