@@ -68,13 +68,16 @@ def measure(values, window_us, rc_us):
     # cascode Vds at both full-scale levels, in kT/q
     thermal = BOLTZMANN_OVER_Q * (values["temperature_c"] + 273.15)
     top, bottom = LEVELS.index(max(LEVELS)), LEVELS.index(min(LEVELS))
+    for k in (top, bottom):
+        vds = [values[f"{name}_{k}"] for name in CASCODES]
+        if min(vds) <= 0:
+            raise waves.InputError(f"a cascode's Vds at {LEVELS[k]:+.1f} V is not positive, so the node voltages "
+                                   "are garbled")
+        waves.progress(SCRIPT, f"held at {LEVELS[k]:+.1f} V, cascode Vds in kT/q ({1000 * thermal:.2f} mV): "
+                       + ", ".join(f"{name.replace('_vds', '')} {value / thermal:.2f}"
+                                   for name, value in zip(CASCODES, vds)))
     low_side = [values[f"nmos_cascode_outn_vds_{top}"], values[f"nmos_cascode_outp_vds_{bottom}"]]
     high_side = [values[f"pmos_cascode_outp_vds_{top}"], values[f"pmos_cascode_outn_vds_{bottom}"]]
-    if min(low_side + high_side) <= 0:
-        raise waves.InputError("a cascode's Vds at full scale is not positive, so the node voltages are garbled")
-    waves.progress(SCRIPT, f"kT/q {1000 * thermal:.2f} mV; at full scale the nmos cascodes on the low output "
-                           f"keep {1000 * low_side[0]:.0f} and {1000 * low_side[1]:.0f} mV, the pmos cascodes "
-                           f"on the high output {1000 * high_side[0]:.0f} and {1000 * high_side[1]:.0f} mV")
     figures["nmos_cascode_low_vds_kt"] = min(low_side) / thermal
     figures["pmos_cascode_high_vds_kt"] = min(high_side) / thermal
     return figures

@@ -84,6 +84,7 @@ def test_missing_garbled_and_failed_input_fail(tmp_path):
     assert run(path).returncode != 0
     path = write_log(tmp_path / "run.log", [3000] * 8, extra="error: output common mode 0.9 is more than 20 mV from 0.8 V\n")
     assert run(path).returncode != 0
+    assert run(write_log(tmp_path / "run.log", [3000] * 8, nmos=(-0.12, 0.11))).returncode != 0
     path = write_log(tmp_path / "run.log", [3000] * 8)
     assert run_script("ota_swing.py", "--log", str(path), "--window-us", "1976").returncode != 0
     assert run_script("ota_swing.py", "--log", str(path), "--window-us", "1976", "--rc-us", "-191").returncode != 0
