@@ -66,6 +66,8 @@ window-time: all
 	signoff sim signoff/hodra.toml power --corner tt
 
 # start-up of the recorded variants, each patched into a copy, outside CI
+# The patches edit schematics, which the extracted cells would not show, so the copies run on the
+# schematic. A run must end in a start-up figure or in the bench's refusal of the first window.
 STARTUP_CASES := $(basename $(notdir $(wildcard tests/cases/startup_*.patch)))
 
 startup-cases: all venv
@@ -75,7 +77,10 @@ startup-cases: all venv
 	  rm -rf $$copy && mkdir -p $$copy/build && \
 	  cp -r benches circuits scripts signoff $$copy/ && cp -r build/rtl $$copy/build/ && \
 	  patch -s -d $$copy -p1 < tests/cases/$$name.patch && \
-	  (cd $$copy && PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/hodra.toml startup --corner tt) || exit 1; \
+	  (cd $$copy && PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/hodra.toml startup --corner tt \
+	    --schematic 2>&1 | tee startup.log) && \
+	  grep -Eq '^row startup, (met|missed)( on the schematic)?:|the first window is [0-9.]+ mV from the third' $$copy/startup.log || \
+	  { echo "startup-cases: $$name gave no start-up result"; exit 1; }; \
 	done
 
 # each block's shortest bench at the crossed corners, outside CI, with its table in build/crossed/table.md

@@ -35,8 +35,10 @@ so, and the item stands in ``signoff/pending``.
        outputs to vcm, S3).
      - The startup bench at every corner prints ready_us only if the first complete window matches the
        third within 1% of full scale. The band leaves out the sequence's reset quarters, where the
-       extracted OTA lets the common mode dip by about 15 mV, and the bench prints that dip. ``make startup-cases`` runs it with the precharge disabled: at tt the
-       output common mode then needs 1020 us and the first window is 9.9 mV off the third (schematic).
+       extracted OTA lets the common mode dip by about 15 mV, and the bench prints that dip. ``make
+       startup-cases`` runs it at tt with the precharge disabled: the first window is then 24.1 mV off the
+       third, beyond the 16 mV (1% of full scale) that the bench allows, so it gives no start-up time
+       (schematic, one run of the target on this release's OTA).
    * - R3
      - R*C spans 1.67:1 over the kit's corners and res_high_po drifts the gain by +-4.4%, while a 4-bit
        bank leaves +-1.7% or more at 27 C, so +-6% is out of reach for some process points.
@@ -123,8 +125,8 @@ so, and the item stands in ``signoff/pending``.
      - medium
      - While precharge is high, outp and outn are also tied to vcm, so Cs charges to vcm - vbcm.
      - The startup bench. ``make startup-cases`` adds a 1% sink mismatch: at tt the common mode is ready
-       after 39 us with the fix and after 326 us with ctl alone held, and in both runs the first window
-       matches the third (schematic).
+       after 154 us with the fix and after 357 us with ctl alone held, and in both runs the first window
+       matches the third within 0.011 mV (schematic, one run of the target on this release's OTA).
    * - C1
      - In a fresh clone with an empty HOME, ``make test`` stopped for want of pytest, and ``make demo`` printed
        nothing for 16 minutes and then failed with make's Error 1 while the model agreement row had no value.

@@ -361,7 +361,7 @@ start-up) are not run at the crossings.
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make datasheet` | the datasheet's plots and its table of rows, from the last whole run in `build/signoff/hodra/` |
 | `make crossed-corners` | the crossed-corner table, outside CI |
-| `make startup-cases` | the start-up bench on patched copies of the recorded variants, outside CI |
+| `make startup-cases` | the start-up bench at tt on patched copies of the recorded variants, on the schematic, outside CI |
 
 ## Ports
 

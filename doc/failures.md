@@ -261,3 +261,11 @@ the schematic's and the OTA's widths, and the two replica cascodes are written i
 fingers drawn. Magic moved the ibias label from met3 onto a via2, so each port label sits at its trunk's
 end, clear of the vias. In the bank's on-resistance deck, ngspice did not expand `$&low_$switch` inside
 `echo`, which voided the run, so the loop computes plain vectors and echoes those.
+
+## Start-up cases after the cells were drawn
+`make startup-cases` copied no layout into its patched copies once the channel simulated the drawn cells
+from their GDS, so every case ended with 'not measured' while `signoff sim` still exited 0 and the
+target passed. The two sink-mismatch patches also stopped applying when the sinks became L = 4, 18 and
+18 um stacks. The copies now run on the schematic, which is what the patches edit, the target fails
+unless each case ends in a start-up figure or the bench's refusal of the first window, and the
+patches widen all twelve foldp sink devices by 1%.
