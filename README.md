@@ -83,7 +83,7 @@ resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capaci
 hold over the five points 1.8 V at 27 C and 1.62 and 1.98 V at -40 and 125 C, and show the worst, and the
 mismatch rows hold over eight fixed-seed samples at tt. The datasheet, `doc/datasheet.md`, gives every
 row with its least, typical and greatest value, and its plots. Every open item is listed in
-`signoff/pending`. The two-core CI run of Simulation time gave every figure of this run again, to the last digit.
+`signoff/pending`. Both two-core CI runs of Simulation time gave every figure of this table again.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -267,7 +267,9 @@ cell's mirror legs are interdigitated with the reference diode between end dummi
 capacitor stays a schematic PDK device in `hodra_integrator` with its estimated wire loads.
 
 Each cell has a configuration of its own in `signoff/` with DRC (KLayout and Magic), LVS (netgen) and rows
-on the extracted cell alone. The figures below come from one `signoff run` of each configuration.
+on the extracted cell alone. The figures below come from one `signoff run` of each configuration, the
+OTA's secant row from the second two-core CI run of Simulation time, which gave every other figure here
+again.
 
 | Cell | Area | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
@@ -427,16 +429,18 @@ the CPU time of one transient is about twice what it is alone.
 | Whole `.ci/run` in a clean clone on 8 cores, previous release | | 416 to 452 min | 60 to 69 min | 200 min, 30 min |
 | Same, this release | | 211 min | 34.1 min | 200 min, 30 min |
 | Whole `.ci/run` in a clean clone pinned to two cores (`taskset -c 0,1`), this release | | 170 min | 88.1 min | 110 min wall |
+| Same, with the OTA's secant row, on a second machine of the same kind (8-core Xeon at 2.0 GHz, otherwise idle) | | 316 min | 162.7 min | 110 min wall |
+| One 127-chip window at tt (power deck), alone on that second machine, pinned to one core | | 193 s | | 60 s |
 
-Bench by bench, the whole run of Results and the two-core CI run spent their CPU as follows. Chips count
+Bench by bench, the whole run of Results and the two-core CI runs spent their CPU as follows. Chips count
 every transient's lead-in.
 
-| Bench | Chips a run, previous release | Chips a run, this release | CPU, run of Results | CPU, two-core CI |
-|---|---|---|---|---|
-| Trim, three corners | 1,518 | 1,274 | 77.5 min | 44.7 min |
-| Trim, eight mismatch samples | 888 | 644 | 117.4 min | 78.1 min |
-| Tones, three corners | 506 | 443 | 24.0 min | 19.0 min |
-| Power, noise, loop, reset, start-up, sequencer, flow and planted faults | | | 26.0 min | 28.2 min, with the build, the tests and the other configurations |
+| Bench | Chips a run, previous release | Chips a run, this release | CPU, run of Results | CPU, two-core CI | CPU, two-core CI, second machine |
+|---|---|---|---|---|---|
+| Trim, three corners | 1,518 | 1,274 | 77.5 min | 44.7 min | 91.4 min |
+| Trim, eight mismatch samples | 888 | 644 | 117.4 min | 78.1 min | 143.2 min |
+| Tones, three corners | 506 | 443 | 24.0 min | 19.0 min | 37.7 min |
+| Power, noise, loop, reset, start-up, sequencer, flow and planted faults | | | 26.0 min | 28.2 min, with the build, the tests and the other configurations | 43.3 min, the same |
 
 Four changes took the time. The trim bench measures each of its five points in a transient of its own,
 at its own supply and temperature, so it simulates no settle window after a supply step, and it no longer
@@ -467,3 +471,10 @@ minutes, with every figure equal to the run of Results. On 8 cores the same `.ci
 34.1 minutes, just over both aims, because eight busy cores make each transient dearer again (a corner's
 trim run 20.1 to 20.6 CPU-minutes against 14.3 to 15.5 on two cores). One 127-chip window still costs
 71 s of CPU against the 60 s aimed at, and stands in `signoff/pending`.
+
+A second two-core `.ci/run` in a clean clone, after the OTA's secant row was added, ran on another machine
+of the same kind with nothing else running, and took 316 CPU-minutes and 162.7 minutes (exit 0), with every
+figure of Results and Drawn cells again equal. Each bench cost 1.5 to 2 times its CPU in the first
+two-core run, and one window took 193 s alone against 71 s beside one other run on the first machine, so
+machines of one kind differ by up to 2.7 times in the CPU of a transient. On such a machine the whole `.ci/run` misses both the 110 minutes aimed at and the
+120 minutes that CI allows, which is why one window's CPU must fall before more rows are added.
