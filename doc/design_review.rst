@@ -150,8 +150,9 @@ so, and the item stands in ``signoff/pending``.
        benches set ``xtrtol`` back to 7. The trim bench runs each measuring point as a transient of its own,
        one after another.
      - The README's simulation time table gives steps a chip and CPU time before and after, and the whole
-       sign-off's CPU and wall time. Still open after the further cuts of P1 to P6: one 127-chip window costs 71 s of CPU alone against 60 s, and stands in ``signoff/pending``; the two-core CI run took 170 CPU-minutes and 88 minutes, and a second one on
-       another machine of the same kind 316 CPU-minutes and 162.7 minutes, past CI's 120 minutes.
+       sign-off's CPU and wall time. Still open after the further cuts of P1 to P6: one 127-chip window costs 71 s of CPU (beside one other run) against 60 s, and stands in ``signoff/pending``; the two-core CI run took 170 CPU-minutes and 88 minutes,
+       and a second one on another machine of the same kind 316 CPU-minutes and 162.7 minutes, past CI's
+       120 minutes.
    * - C4
      - The power row leaves out the sequencer's own gates.
      - low
@@ -232,8 +233,9 @@ so, and the item stands in ``signoff/pending``.
        lost its lead-in window, and the bias, DAC and bank stay schematic in the channel's benches, because
        their extraction cost more than the budget holds.
      - The bench-by-bench count and the two whole CI runs in README, Simulation time: the whole ``.ci/run`` in a clean clone pinned to two cores took 170 CPU-minutes and 88 minutes of wall time, within 200 and 110, with every figure equal to the 8-core run of Results; on 8 cores it took 211 CPU-minutes and 34.1 minutes, just over the 200 and 30 aimed at, and those aims stay in ``signoff/pending``.
-       A second two-core run in a clean clone, on another machine of the same kind, took 316 CPU-minutes and 162.7 minutes (exit 0,
-       every figure equal), because each transient cost 1.5 to 2.7 times as much there.
+       A second two-core run in a clean clone, on another machine of the same kind, took 316 CPU-minutes
+       and 162.7 minutes (exit 0, every figure equal), because each bench group cost 1.5 to 2.0 times its
+       CPU in the first two-core run.
    * - P2
      - Drawing the bias would remove the device that the reset bench probes for the tail's Vdsat.
      - high

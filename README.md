@@ -466,15 +466,17 @@ chips of trim and 3 x 443 = 1,329 of tones, which the benches now simulate with 
 lead-in a transient. At 0.55 s a chip, one window's cost with one ngspice process on an otherwise idle
 machine, they would take 94 CPU-minutes. In the two-core CI run they took 0.63 to 0.89 s a chip and,
 with their block runs, 142 CPU-minutes, and everything else, the build and tests included, 28 more. The
-whole `.ci/run` therefore took 170 CPU-minutes and 88 minutes of wall time on two cores, within the aims of 200 CPU-minutes and 110
-minutes, with every figure equal to the run of Results. On 8 cores the same `.ci/run` in a clean clone took 211 CPU-minutes and
-34.1 minutes, just over both aims, because eight busy cores make each transient dearer again (a corner's
-trim run 20.1 to 20.6 CPU-minutes against 14.3 to 15.5 on two cores). One 127-chip window still costs
-71 s of CPU against the 60 s aimed at, and stands in `signoff/pending`.
+whole `.ci/run` therefore took 170 CPU-minutes and 88 minutes of wall time on two cores, within the
+aims of 200 CPU-minutes and 110 minutes, with every figure equal to the run of Results. On 8 cores the
+same `.ci/run` in a clean clone took 211 CPU-minutes and 34.1 minutes, just over both aims, because eight
+busy cores make each transient dearer again (a corner's trim run 20.1 to 20.6 CPU-minutes against 14.3 to
+15.5 on two cores). One 127-chip window still costs 71 s of CPU, beside one other run on an idle machine,
+against the 60 s aimed at, and stands in `signoff/pending`.
 
 A second two-core `.ci/run` in a clean clone, after the OTA's secant row was added, ran on another machine
 of the same kind with nothing else running, and took 316 CPU-minutes and 162.7 minutes (exit 0), with every
-figure of Results and Drawn cells again equal. Each bench cost 1.5 to 2 times its CPU in the first
-two-core run, and one window took 193 s alone against 71 s beside one other run on the first machine, so
-machines of one kind differ by up to 2.7 times in the CPU of a transient. On such a machine the whole `.ci/run` misses both the 110 minutes aimed at and the
-120 minutes that CI allows, which is why one window's CPU must fall before more rows are added.
+figure of Results and Drawn cells again equal. Each bench group cost 1.5 to 2.0 times its CPU in the first
+two-core run, under the same load, so machines of one kind differ that much in the CPU of a transient. One
+window alone on the second machine, pinned to one core, took 193 s; the first machine's 71 s was
+measured beside one other run, so the two are not compared. On such a machine the whole `.ci/run` misses both the 110 minutes aimed at and the 120 minutes that
+CI allows.
