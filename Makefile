@@ -6,17 +6,37 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test unit venv kit signoff demo window-time startup-cases layout layout-png crossed-corners model-records datasheet clean
+.PHONY: stage-venv stage-build stage-unit stage-sequencer stage-model
 
-all: rtl layout
+all: kit rtl layout
+
+# unit tests of scripts and logic, the sequencer's bench and the model's trim, each stage announced
+# This rule must stand above the includes, because make takes prerequisites in the order it reads
+# them. The kit is then checked before anything is built, and model.mk's model-test comes last.
+test: kit stage-venv venv stage-build all stage-unit unit stage-sequencer rtl-test stage-model
+
+stage-venv:
+	@echo "test: Python packages in $(VENV)"
+stage-build:
+	@echo "test: sequencer library, drawn cells and model"
+stage-unit:
+	@echo "test: unit tests"
+stage-sequencer:
+	@echo "test: sequencer bench and reset test"
+stage-model:
+	@echo "test: model trim of the synthetic case"
 
 include rtl/rtl.mk
 include model/model.mk
 include flow/flow.mk
 
 # stop at once when the PDK is missing, because Magic and ngspice fail obscurely without it
+# The check uses make's own error, which prints one line and runs no other recipe.
+KIT_NEED := It must name the folder that holds sky130A
+
 kit:
-	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set; it must name the folder that holds sky130A" >&2; exit 1; }
-	@test -d "$(PDK_ROOT)/sky130A" || { echo "make: PDK_ROOT ($(PDK_ROOT)) holds no sky130A" >&2; exit 1; }
+	@$(if $(PDK_ROOT),,$(error PDK_ROOT is not set. $(KIT_NEED)))
+	@$(if $(wildcard $(PDK_ROOT)/sky130A/.),,$(error PDK_ROOT is $(PDK_ROOT), which holds no sky130A. $(KIT_NEED)))
 
 # drawn cells, one Magic script a cell, each writing build/layout/CELL.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -34,11 +54,9 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/common/*.tcl) | kit
 layout-png: layout venv
 	$(PYTHON) scripts/layout_png.py
 
-# unit tests of scripts and logic
-test: all unit rtl-test
-
+# unit tests of scripts and logic, with pytest's progress dots and no cache in the tree
 unit: venv
-	$(PYTHON) -m pytest tests -q
+	$(PYTHON) -m pytest -p no:cacheprovider tests
 
 # Python packages in a venv of the project's own, rebuilt when requirements.txt changes
 venv: $(VENV)/installed

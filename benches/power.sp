@@ -9,7 +9,7 @@ vsensor_p inp_source 0 0.7
 vsensor_n inn_source 0 0.7
 
 * window 1 starts on the clock edge at 23.4375 us and lasts 1984.375 us
-.tran 0.5u 2010u 0 1u
+.tran 0.5u 2010u 0 0.5u
 
 .control
 set num_threads=1

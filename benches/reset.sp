@@ -18,7 +18,7 @@ vover_n inn_source sensor_cm pwl(0 0 2008.8125u 0 2008.8175u -75m)
 xtail_copy tail_copy xdut.xint.vbt vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=2.9 as=2.9 pd=20 ps=20
 etail_copy tail_copy 0 xdut.xint.xota.tail 0 1
 
-.tran 0.5u 4002u 0 2u
+.tran 0.5u 4002u 0 0.5u
 
 .control
 set num_threads=1

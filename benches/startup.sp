@@ -13,7 +13,7 @@ vsensor_p inp_source sensor_cm 10m
 vsensor_n inn_source sensor_cm -10m
 
 * window 1 starts on the clock edge at 31.25 us, window 3 ends at 2984.375 us
-.tran 0.2u 2990u 0 1u
+.tran 0.2u 2990u 0 0.5u
 
 .control
 set num_threads=1

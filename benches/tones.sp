@@ -18,7 +18,7 @@ vtone1_n tone1_n dc_n sin(0 -0.1 3.1k 2977.5625u)
 vtone2_p inp_source tone1_p sin(0 0.1 11.7k 2977.5625u)
 vtone2_n inn_source tone1_n sin(0 -0.1 11.7k 2977.5625u)
 
-.tran 0.2u 6919.125u 0 1u
+.tran 0.2u 6919.125u 0 0.5u
 
 .control
 set num_threads=1

@@ -5,16 +5,18 @@
 + offset0 offset1 offset2 offset3 offset4 gain0 gain1 gain2 gain3 sample vdd vss
 
 * logic inputs
-ain [clk rst_n long freeze member7 member6 member5 member4 member3 member2 member1 member0]
-+ [clk_d rst_n_d long_d freeze_d member7_d member6_d member5_d member4_d member3_d member2_d
+* clk is an event node that goes straight into the sequencer. An analog clock through a bridge
+* restarts the time step at both ends of every ramp, and ngspice was seen to lose the end of a
+* ramp late in long decks, which made chip edges up to 100 ns late.
+ain [rst_n long freeze member7 member6 member5 member4 member3 member2 member1 member0]
++ [rst_n_d long_d freeze_d member7_d member6_d member5_d member4_d member3_d member2_d
 + member1_d member0_d] hodra_logic_in
 
 * sequencer
-* make rtl builds the image. signoff resolves $ROOT in this included file as in a deck, but a
+* make rtl builds the library. signoff resolves $ROOT in this included file as in a deck, but a
 * command bench or a plain ngspice run must include a copy with $ROOT replaced by the project's
-* path. Run one analysis a deck, because a second one finds the Icarus run spent, and d_cosim
-* then only warns while the sequencer's outputs never move.
-asequencer [clk_d rst_n_d long_d freeze_d member7_d member6_d member5_d member4_d member3_d
+* path. Run one analysis a deck, because a second one was seen to find the co-simulation spent.
+asequencer [clk rst_n_d long_d freeze_d member7_d member6_d member5_d member4_d member3_d
 + member2_d member1_d member0_d]
 + [straight_d cross_d reset_nd sample_d phi_a_d phi_b_nd precharge_nd] hodra_sequencer_cosim
 
@@ -50,8 +52,7 @@ cwphib phi_b vss 5f
 cwprecharge precharge vss 5f
 
 * models
-.model hodra_sequencer_cosim d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/hodra_sequencer.vvp"]
+.model hodra_sequencer_cosim d_cosim simulation="$ROOT/build/rtl/hodra_sequencer_cosim.so"
 .model hodra_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model hodra_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 .model hodra_logic_out_inverted dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2}

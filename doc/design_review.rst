@@ -4,8 +4,8 @@ Design review findings
 The channel plan was reviewed before design work, by reading and hand calculation against the
 specification and the kit's model files. A second review of the plan added the cases S1 to S3. Later
 reviews added C1 to C5 (the first cut), D1 to D4 and N1 to N3 (the drawn core), P1 to P6 (the changes for
-cost, headroom and the last drawn cells), H1 and H2 (the re-biased OTA) and Q2 (the plan for the
-passives). Each row gives the failing case, its severity, the fix now in the design, and the bench, test
+cost, headroom and the last drawn cells), H1, H2, U1 to U4, K1 and X1 (the re-biased OTA and the README)
+and Q2 (the plan for the passives). Each row gives the failing case, its severity, the fix now in the design, and the bench, test
 or run that covers it. Where the covering test is not built yet or a figure is still missed, the row says
 so, and the item stands in ``signoff/pending``.
 
@@ -150,9 +150,11 @@ so, and the item stands in ``signoff/pending``.
        benches set ``xtrtol`` back to 7. The trim bench runs each measuring point as a transient of its own,
        one after another.
      - The README's simulation time table gives steps a chip and CPU time before and after, and the whole
-       sign-off's CPU and wall time. Still open after the further cuts of P1 to P6: one 127-chip window costs 71 s of CPU (beside one other run) against 60 s, and stands in ``signoff/pending``; the two-core CI run took 170 CPU-minutes and 88 minutes,
-       and a second one on another machine of the same kind 316 CPU-minutes and 162.7 minutes, past CI's
-       120 minutes.
+       sign-off's CPU and wall time. Still open after the further cuts of P1 to P6 and K1: one 127-chip
+       window at tt costs 207.7 s of CPU against 248.6 s for the pulse-clock deck, side by side on one
+       machine (16% less, against the third aimed at), and stands in ``signoff/pending``; the two-core CI
+       run took 170 CPU-minutes and 88 minutes, and a second one on another machine of the same kind 316
+       CPU-minutes and 162.7 minutes, past CI's 120 minutes, both with the pulse clock.
    * - C4
      - The power row leaves out the sequencer's own gates.
      - low
@@ -248,8 +250,8 @@ so, and the item stands in ``signoff/pending``.
      - medium
      - ``benches/clock.spice`` holds the clock once, with its phase, for the fixture and the trim's decks.
        The trim reads the phase from it, and the model takes its clock's phase from the record's first
-       strobe. The event clock was tried and dropped, because Icarus's shim crashed under it (README,
-       Simulation time, and the failure notes), so every deck keeps the pulse clock through 1 kOhm.
+       strobe. The clock is now an event source (d_osc) at a phase that rises on each tick, wired straight
+       into the sequencer, which Verilator co-simulates (K1).
      - ``tests/test_trim.py`` reads the clock file and fails on a wrong period or a missing phase, and
        ``tests/test_tones_bench.py`` derives the phase from captures on either side of a tick.
    * - P4
@@ -263,16 +265,24 @@ so, and the item stands in ``signoff/pending``.
      - An event clock can lose an edge when a step spans half a tick, leaving the sequencer a tick late
        unnoticed.
      - low
-     - No deck holds an event clock. The power, reset and start-up benches check their capture times
-       against the schedule, and the trim bench already did, so a lost edge fails the run either way.
+     - Every channel deck caps its step at 1 us, under half a tick (the reset deck's cap fell from 2 us).
+       The power, reset and start-up benches check their capture times against the schedule, the trim
+       bench already did, and the tones bench holds every chip edge to its tick (K1).
      - The three benches print their capture times and give no figure when a window is late by more than a
-       quarter tick.
+       quarter tick, and the tones bench fails a chip edge more than 20 ns after its tick.
    * - P6
      - At a 1 us cap the event clock moved the supply current by 2.7% against a 50 ns reference.
      - medium
-     - No deck holds an event clock, and the power deck keeps the pulse clock at its 1 us cap, which agreed
-       with the reference within 0.01% (52.336 against 52.335 uW in a 350 us slice at tt).
-     - The slice comparison, recorded in README, Simulation time.
+     - The clock is now an event source (K1), and the channel's decks integrate with Gear and cap their
+       step at 0.5 us. The trapezoidal rule left the supply current ringing from point to point after each
+       strobe edge, which the window's average caught at the long steps (2.6% high at 1 us), and Gear
+       damps it. At a 1 us cap the event clock still put start-up 14 us early (170.2 against 183.7 us)
+       and the two-tone error at 0.221% against 0.160%, so the cap is 0.5 us. Gear itself moves start-up
+       at tt from 185.6 to 183.7 us at either cap, because the common mode settles into its 10 mV band
+       along a slow tail, where 0.17 mV of common mode moves the figure by 2 us.
+     - Runs at tt against the same decks at a 50 ns cap (README, Simulation time): supply power 52.4745 uW
+       at 0.5 us and at 50 ns (52.4739 uW before), start-up 183.68 against 183.72 us, and the tones bench
+       in the whole run.
    * - H1
      - The full-scale gain row read the incremental gain at the end of the ramp (57.1, 58.1 and 55.7 dB at
        1.62 V, 125 C, tt, ss, ff) against a bound derived for a gain that is constant along the ramp. The
@@ -299,6 +309,18 @@ so, and the item stands in ``signoff/pending``.
      - The swing bench prints the least Vds of the NMOS cascodes on the low output and of the PMOS cascodes
        on the high output at full scale, in kT/q from node voltages: 10.0 to 10.3 and 10.7 to 11.3 at -40 C,
        3.1 to 3.3 and 4.2 to 4.5 at 125 C (1.62 V, tt, slow, fast, extracted).
+   * - K1
+     - Late in the tones deck (from about 4.9 ms), and at two ticks of the power deck at tt (50.78 and
+       58.59 us), ngspice stepped from a clock tick straight to 100 ns after it without stopping at the end
+       of the 5 ns ramp, so strobe and chip edges came up to 96 ns late and the model agreement at tt rose
+       from 0.061% to 0.320%.
+     - low
+     - The sequencer takes its clock as an event (d_osc) straight into the co-simulation, which Verilator
+       now runs, so no pulse source or bridge is left on the clock. Why the pulse source posted no ramp
+       end at those ticks was not found (failure notes).
+     - The tones bench prints ``chip_edge_late_ns``, the worst delay of a recorded chip edge after its
+       tick, and fails the record above 20 ns (tests in ``tests/test_tones_bench.py``): 1.8 ns at tt
+       (``signoff sim signoff/hodra.toml tones --corner tt``).
    * - Q2
      - A 66 dB bound on the secant gain lets a full-scale window err by up to (1 + T/2RC)/A = 0.298%, and
        0.309% at the lowest trimmed R C, and turning the incremental row into a stretch row would stop its
@@ -308,3 +330,46 @@ so, and the item stands in ``signoff/pending``.
        in its derivation: T/2RC = 5.16, so 68 dB keeps the error within 0.245%. The incremental row stays
        binding at -40 C.
      - As H1. The swing bench's window error uses T = 1976.6 us and R C = 191.4 us.
+   * - U1
+     - ``make demo`` emptied the last record and log before its simulation started, so a failed or
+       interrupted run left the ``--record`` command nothing to read.
+     - medium
+     - The demo simulates into ``build/demo/run`` and replaces the last record, its log and the plot only
+       when the run has given its table and plot. An interrupt (Ctrl-C or SIGTERM) stops the simulation
+       and keeps them.
+     - ``tests/test_demo.py``: a fake simulation command that fails, that writes a record that is not text,
+       or that hangs until it is interrupted leaves the last record, log and plot byte for byte as they
+       were (``test_failed_run_keeps_the_last_record``, ``test_interrupted_run_keeps_the_last_record``).
+   * - U2
+     - The demo script with PDK_ROOT unset started ``signoff sim``, which then takes another kit
+       installation, ``make test`` ran the model's tests for about a minute before its kit check, and the
+       flow script said only that PDK_ROOT was not set.
+     - low
+     - ``make`` (``all``), ``make test``, ``make demo``, ``scripts/demo.py`` and
+       ``flow/run.sh`` check PDK_ROOT before anything else and say in one line that it must name the folder
+       that holds sky130A.
+     - ``tests/test_kit.py`` runs each entry point with PDK_ROOT unset and naming an empty folder, with
+       every tool replaced by a stand-in that leaves a mark, and requires the one line and no tool started.
+   * - U3
+     - The README's times of ``make test`` and ``make demo`` were not reproduced in fresh clones (5.0 and
+       9.3 minutes against 2.8 and 7.0).
+     - low
+     - The times are measured as the README describes them, in a fresh clone with an empty HOME and in the
+       order it gives, with the machine and its load stated.
+     - The run recorded in README, Getting started.
+   * - U4
+     - The README did not say where ``signoff`` comes from, which Python it needs or how the sequencer is
+       co-simulated, did not name the review table or the failure notes, mixed earlier releases' figures
+       into its results, and the test and demo commands were silent for minutes or printed tracebacks.
+     - low
+     - A README of at most 350 lines in the usual order, with the history of earlier releases in
+       ``doc/history.md``. ``make test`` prints a line before each stage and pytest's progress, and the
+       demo prints the minutes elapsed, the rows judged, and errors on one line.
+     - ``tests/test_kit.py`` (``test_make_test_announces_each_stage``) and ``tests/test_demo.py`` (one-line
+       errors, minutes in words, no traceback on an interrupt). The README's length is read with ``wc -l``.
+   * - X1
+     - The crossed-corner table came from the OTA before its re-bias.
+     - low
+     - ``make crossed-corners`` was run again on the present OTA and the table replaced.
+     - That run (README, Crossed corners): every row held at every crossing, and the noise stretch of 600
+       nV/rtHz is missed at 1.62 V and 125 C with high resistors (622 at ss, 654 at ff).

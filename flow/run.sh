@@ -2,13 +2,16 @@
 # Hodra sequencer through ORFS
 set -euo pipefail
 
+# Check the kit and ORFS before anything is written
+kit_need="It must name the folder that holds sky130A."
+[ -n "${PDK_ROOT:-}" ] || { echo "flow: PDK_ROOT is not set. $kit_need" >&2; exit 1; }
+[ -d "$PDK_ROOT/sky130A" ] || { echo "flow: PDK_ROOT is $PDK_ROOT, which holds no sky130A. $kit_need" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] || { echo "flow: FLOW_HOME is not set. It must name the flow folder of ORFS." >&2; exit 1; }
+
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$root/build/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
-
-: "${FLOW_HOME:?FLOW_HOME is not set}"
-: "${PDK_ROOT:?PDK_ROOT is not set}"
 
 # Find the sign-off command's SDC helpers beside its installed program
 signoff_command=$(command -v signoff) || { echo "flow: no signoff command on PATH"; exit 1; }

@@ -2,10 +2,11 @@
 
 IVERILOG ?= iverilog
 VVP ?= vvp
+NGSPICE ?= ngspice
 
 RTL_BUILD := build/rtl
 RTL_SOURCES := rtl/hodra_sequencer.sv
-RTL_COSIM := $(RTL_BUILD)/hodra_sequencer.vvp
+RTL_COSIM := $(RTL_BUILD)/hodra_sequencer_cosim.so
 RTL_BENCH := $(RTL_BUILD)/hodra_sequencer_tb.vvp
 RTL_RESET_BENCH := $(RTL_BUILD)/hodra_sequencer_reset_tb.vvp
 
@@ -13,10 +14,17 @@ RTL_RESET_BENCH := $(RTL_BUILD)/hodra_sequencer_reset_tb.vvp
 
 rtl: $(RTL_COSIM)
 
-# compile the d_cosim image, wrapper as the only top
+# compile the d_cosim library with Verilator, wrapper as the only top
+# ngspice's vlnggen script names its output after the first source that ends in .v, and exits 0
+# when Verilator fails, so the sources are linked under .v names and the library's presence decides.
 $(RTL_COSIM): $(RTL_SOURCES) rtl/hodra_sequencer_cosim.sv rtl/rtl.mk
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s hodra_sequencer_cosim -o $@ $(RTL_SOURCES) rtl/hodra_sequencer_cosim.sv
+	rm -rf $(RTL_BUILD)/verilator $@
+	@mkdir -p $(RTL_BUILD)/verilator
+	$(foreach source,rtl/hodra_sequencer_cosim.sv $(RTL_SOURCES),ln -s $(abspath $(source)) $(RTL_BUILD)/verilator/$(basename $(notdir $(source))).v &&) true
+	cd $(RTL_BUILD)/verilator && $(NGSPICE) vlnggen -- -sv -Wall --top-module hodra_sequencer_cosim \
+	  hodra_sequencer_cosim.v $(basename $(notdir $(RTL_SOURCES))).v > vlnggen.log 2>&1 || true
+	@test -s $(RTL_BUILD)/verilator/hodra_sequencer_cosim.so || { tail -n 30 $(RTL_BUILD)/verilator/vlnggen.log; exit 1; }
+	mv $(RTL_BUILD)/verilator/hodra_sequencer_cosim.so $@
 
 $(RTL_BUILD)/%_tb.vvp: $(RTL_SOURCES) tests/rtl/%_tb.sv rtl/rtl.mk
 	@mkdir -p $(@D)

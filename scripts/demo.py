@@ -32,6 +32,29 @@ POLLS_PER_LINE = 6
 POLL_LIMIT = 270
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+ERROR_WORD = re.compile(r"\berror\b", re.I)
+KIT_NEED = "It must name the folder that holds sky130A."
+
+
+def check_kit():
+    """Stop before any simulation unless PDK_ROOT holds sky130A."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise waves.InputError(f"PDK_ROOT is not set. {KIT_NEED}")
+    if not os.path.isdir(os.path.join(root, "sky130A")):
+        raise waves.InputError(f"PDK_ROOT is {root}, which holds no sky130A. {KIT_NEED}")
+
+
+def shown(path):
+    """A path under the project's root as it is typed there, any other in full."""
+    if path.startswith(ROOT + os.sep):
+        return os.path.relpath(path, ROOT)
+    return path
+
+
+def minutes_text(seconds):
+    minutes = round(seconds / 60)
+    return "1 minute" if minutes == 1 else f"{minutes} minutes"
 
 
 def bench_roles(config, bench=BENCH):
@@ -56,12 +79,17 @@ def bench_roles(config, bench=BENCH):
 
 def model_figures(log_path, windows):
     """The model's window values and agreement from the bench's log, labelled as the model's there."""
+    if not os.path.isfile(log_path):
+        raise waves.InputError(f"{log_path}: no such file")
     figures = {}
-    with open(log_path) as handle:
+    with open(log_path, errors="replace") as handle:
         for line in handle:
             match = FIGURE.match(line.strip())
             if match and match.group(1).startswith("model_"):
-                figures[match.group(1)] = float(match.group(2))
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise waves.InputError(f"{log_path}: {match.group(1)} is not a number") from None
     needed = [f"model_window{k}_v" for k in windows] + ["model_error_pct"]
     missing = [name for name in needed if name not in figures]
     if missing:
@@ -86,12 +114,14 @@ def simulate(command, log_path, poll_seconds=POLL_SECONDS, polls_per_line=POLLS_
                     return process.wait(timeout=poll_seconds)
                 except subprocess.TimeoutExpired:
                     if poll % polls_per_line == 0:
-                        minutes = (time.monotonic() - started) / 60
-                        waves.progress(SCRIPT, f"simulation running, {minutes:.1f} min, poll {poll} of {poll_limit}")
+                        elapsed = minutes_text(time.monotonic() - started)
+                        waves.progress(SCRIPT, f"simulation running for {elapsed}")
         finally:
             if process.poll() is None:
                 stop(process)
-    raise waves.InputError(f"{' '.join(command)} did not end within {poll_limit} polls")
+    name = " ".join([os.path.basename(command[0])] + command[1:2])
+    limit = minutes_text(poll_seconds * poll_limit)
+    raise waves.InputError(f"{name} did not end within {limit} and was stopped")
 
 
 def stop(process):
@@ -103,13 +133,42 @@ def stop(process):
         process.wait()
 
 
+def console_lines(log_path, failed):
+    """signoff's rows and errors, and the last line of a failed run.
+
+    Its figure lines, notes and traceback frames stay in the log only.
+    """
+    with open(log_path, errors="replace") as handle:
+        lines = [line.rstrip() for line in handle if line.strip()]
+    chosen = [line for line in lines
+              if not line[0].isspace() and (line.startswith("row ") or ERROR_WORD.search(line))]
+    if failed and lines and lines[-1] not in chosen:
+        chosen.append(lines[-1])
+    return chosen
+
+
+def require_text(path):
+    """Refuse a record that is not UTF-8 text, on which tones.py would stop with a traceback."""
+    try:
+        with open(path, "rb") as handle:
+            handle.read().decode()
+    except FileNotFoundError:
+        raise waves.InputError(f"{path}: no such file") from None
+    except UnicodeDecodeError as error:
+        raise waves.InputError(f"{path}: byte {error.start} is not UTF-8 text") from None
+
+
 def measure(record, roles, vdd):
     """Run the bench's own script on the record and return its figures."""
+    require_text(record)
     result = subprocess.run([sys.executable, TONES, "--waves", record, "--vdd", str(vdd), *roles],
-                            cwd=ROOT, capture_output=True, text=True)
+                            cwd=ROOT, capture_output=True, text=True, errors="replace")
     if result.returncode != 0:
-        message = result.stderr.strip().splitlines()
-        raise waves.InputError(message[-1] if message else f"tones.py exited with status {result.returncode}")
+        lines = result.stderr.strip().splitlines()
+        last = lines[-1] if lines else "no message"
+        if last.startswith("tones: error: "):
+            raise waves.InputError(last[len("tones: error: "):])
+        raise waves.InputError(f"tones.py stopped on {record} with exit status {result.returncode} ({last})")
     figures = {}
     for line in result.stdout.splitlines():
         if line.startswith("tones: "):
@@ -200,42 +259,77 @@ def plot(rows, zero, error_pct, path):
     pyplot.close(figure)
 
 
+def keep(fresh, out, partial, image):
+    """Put the fresh record, its log and the plot in place of the last ones."""
+    # Hold off Ctrl-C and SIGTERM while the files move, so that a record is never left half replaced
+    held = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+    try:
+        if fresh is not None:
+            last = os.path.join(out, "signoff")
+            if os.path.isdir(last):
+                os.rename(last, os.path.join(fresh, "replaced"))
+            os.rename(os.path.join(fresh, "signoff"), last)
+            os.replace(os.path.join(fresh, "signoff.log"), os.path.join(out, "signoff.log"))
+        os.replace(partial, image)
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, held)
+    if fresh is not None:
+        shutil.rmtree(fresh)
+
+
+def interrupt(number, frame):
+    raise KeyboardInterrupt
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="demo.py", description="Two-tone windows of the channel at tt.")
     parser.add_argument("--config", default=CONFIG, help="sign-off configuration with the tones bench")
-    parser.add_argument("--out", default="build/demo", help="folder for the run, the log and the plot")
+    parser.add_argument("--out", default="build/demo", help="folder for the record, its log and the plot")
     parser.add_argument("--record", help="judge this wrdata record and run no simulation")
     parser.add_argument("--vdd", type=float, default=TT_SUPPLY, help="supply of the record, for logic levels")
     args = parser.parse_args(argv)
     out = os.path.abspath(args.out)
     record = os.path.abspath(args.record) if args.record else None
     model = None
+    fresh = None
     os.chdir(ROOT)
 
+    # Treat SIGTERM as Ctrl-C, so that a demo stopped from outside still stops its simulation
+    signal.signal(signal.SIGTERM, interrupt)
+
     try:
+        if record is None:
+            check_kit()
         roles = bench_roles(args.config)
         os.makedirs(out, exist_ok=True)
         image = os.path.join(out, "windows.png")
 
-        # Simulate the tones bench
+        # Simulate the tones bench into a fresh folder
+        # The last record stays in out/signoff until this run has given its table and plot.
         if record is None:
-            run_folder = os.path.join(out, "signoff")
-            shutil.rmtree(run_folder, ignore_errors=True)
-            log_path = os.path.join(out, "signoff.log")
-            command = ["signoff", "sim", args.config, BENCH, "--corner", CORNER, "--out", run_folder]
-            waves.progress(SCRIPT, f"simulation started: {' '.join(command)} (5 to 8 CPU-minutes at tt)")
+            fresh = os.path.join(out, "run")
+            shutil.rmtree(fresh, ignore_errors=True)
+            os.makedirs(fresh)
+            log_path = os.path.join(fresh, "signoff.log")
+            command = ["signoff", "sim", args.config, BENCH, "--corner", CORNER,
+                       "--out", shown(os.path.join(fresh, "signoff"))]
+            limit = minutes_text(POLL_SECONDS * POLL_LIMIT)
+            waves.progress(SCRIPT, f"simulation started: {' '.join(command)} "
+                                   f"(at {CORNER}, stopped after {limit})")
+            started = time.monotonic()
             status = simulate(command, log_path)
-            waves.progress(SCRIPT, f"simulation ended with exit status {status}, output of signoff sim follows")
-            with open(log_path) as handle:
-                sys.stdout.write(handle.read())
+            waves.progress(SCRIPT, f"simulation ended after {minutes_text(time.monotonic() - started)}, "
+                                   f"with its whole output in {shown(log_path)}")
+            for line in console_lines(log_path, status != 0):
+                print(line, flush=True)
             if status != 0:
-                raise waves.InputError(f"signoff sim exited with status {status} (see {log_path})")
-            bench_folder = os.path.join(run_folder, "spec", BENCH, CORNER)
+                raise waves.InputError(f"signoff sim exited with status {status} (see {shown(log_path)})")
+            bench_folder = os.path.join(fresh, "signoff", "spec", BENCH, CORNER)
             record = os.path.join(bench_folder, "waves.txt")
             model, model_error = model_figures(os.path.join(bench_folder, "command.log"), tones_option(roles))
 
         # Judge the window record
-        waves.progress(SCRIPT, f"measuring {record}")
+        waves.progress(SCRIPT, f"measuring {shown(record)}")
         figures = measure(record, roles, args.vdd)
         rows = window_table(figures, roles)
         print_table(rows, figures["zero_window_v"], figures["error_pct"], model)
@@ -243,14 +337,23 @@ def main(argv=None):
             print(f"model against transistors = {model_error:.4g} % of the measured rms (model from block runs)")
 
         # Plot the windows against their ideal
-        # The plot is drawn under a temporary name and renamed only when complete, so that a failed
-        # run never removes the last good plot.
         partial = os.path.join(out, "windows.partial.png")
         plot(rows, figures["zero_window_v"], figures["error_pct"], partial)
-        os.replace(partial, image)
-        waves.progress(SCRIPT, f"plot written to {image}")
+
+        # Replace the last record and plot
+        keep(fresh, out, partial, image)
+        if fresh is not None:
+            kept = os.path.join(out, "signoff", "spec", BENCH, CORNER, "waves.txt")
+            log_path = os.path.join(out, "signoff.log")
+            waves.progress(SCRIPT, f"record kept in {shown(kept)}, its log in {shown(log_path)}")
+        waves.progress(SCRIPT, f"plot written to {shown(image)}")
     except waves.InputError as error:
         waves.fail(SCRIPT, str(error))
+    except OSError as error:
+        waves.fail(SCRIPT, f"{error.filename}: {error.strerror}" if error.filename else str(error))
+    except KeyboardInterrupt:
+        print(f"{SCRIPT}: interrupted, so the last record and plot were kept", file=sys.stderr)
+        sys.exit(130)
     waves.progress(SCRIPT, "done")
 
 

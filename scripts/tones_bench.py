@@ -21,6 +21,7 @@ DECK = "benches/tones.sp"
 FIXTURE = "benches/channel_fixture.spice"
 ROLES = {"gain_zero": 1, "gain_dc": 2, "zero": 3, "tones": [4, 5, 6, 7]}
 MODEL_SEED = 1
+EDGE_LATE_LIMIT = 20e-9
 
 
 def deck_parameters(text):
@@ -73,6 +74,23 @@ def clock_phase(record):
     follows from the capture time alone, whatever source drove the clock.
     """
     return (record.capture(1) - model.TICK / 2) % model.TICK
+
+
+def chip_edge_lateness(edges, period, phase):
+    """Worst delay of a chip edge after the rising clock edge that the schedule puts before it.
+
+    The mixer's straight and cross change only on rising edges, so an edge that comes more than
+    EDGE_LATE_LIMIT after its tick means that the transient lost a clock edge.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise waves.InputError("the record has no chip edges to hold to the clock")
+    late = (edges - phase) % period
+    worst = int(np.argmax(late))
+    if late[worst] > EDGE_LATE_LIMIT:
+        raise waves.InputError(f"a chip edge at {edges[worst] * 1e6:.4f} us came {late[worst] * 1e9:.1f} ns "
+                               f"after its clock edge, more than {EDGE_LATE_LIMIT * 1e9:.0f} ns")
+    return late[worst]
 
 
 def model_windows(folder, parameters, record, codes, stop):
@@ -131,6 +149,8 @@ def main(argv=None):
         # Model on the same input, then both against the ideal and each other
         path = os.path.join(folder, "waves.txt")
         record = waves.Windows(waves.read_table(path), path, vdd)
+        period, phase = trim.clock_timing(root)
+        waves.report("chip_edge_late_ns", chip_edge_lateness(record.edges, period, phase) * 1e9)
         rows = model_windows(folder, parameter_path, record, codes, record.time[-1])
         table = model_table(os.path.join(folder, "model_tones.txt"), record, rows, ROLES["tones"])
         tones.measure(argparse.Namespace(waves=path, vdd=str(vdd), model=table, **ROLES))

@@ -33,7 +33,7 @@ GAIN_MID = 8
 MODEL_SEED = 1
 POINTS = [(27, 1.8), (-40, 1.62), (-40, 1.98), (125, 1.62), (125, 1.98)]
 TRAN_STEP = "0.5u"
-TRAN_MAX_STEP = "1u"
+TRAN_MAX_STEP = "0.5u"
 CLOCK = "benches/clock.spice"
 
 

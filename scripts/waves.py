@@ -38,7 +38,7 @@ def kit_root():
     if not root:
         raise InputError("PDK_ROOT is not set; it must name the folder that holds sky130A")
     if not os.path.isdir(os.path.join(root, "sky130A")):
-        raise InputError(f"PDK_ROOT ({root}) holds no sky130A")
+        raise InputError(f"PDK_ROOT is {root}, which holds no sky130A; it must name the folder that holds sky130A")
     return root
 
 
@@ -58,8 +58,11 @@ def read_table(path):
     """
     if not os.path.isfile(path):
         raise InputError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a text record") from None
     if not lines:
         raise InputError(f"{path}: empty file")
 

@@ -1,6 +1,9 @@
 # Demo script tests
 
 import os
+import shutil
+import signal
+import subprocess
 import sys
 import time
 
@@ -22,6 +25,12 @@ def known_record(tmp_path_factory):
     path = tmp_path_factory.mktemp("record") / "waves.txt"
     ideals = build(str(path), errors=ERRORS)
     return path.read_text(), ideals
+
+
+def one_error_line(stderr):
+    """Exactly one line, with one error prefix and no traceback."""
+    lines = stderr.strip().splitlines()
+    return len(lines) == 1 and lines[0].startswith("demo: error: ") and lines[0].count("error:") == 1
 
 
 def table_rows(output):
@@ -75,6 +84,7 @@ def test_table_rows_follow_the_figures():
 @pytest.mark.parametrize("damage, message", [
     ("absent", "no such file"),
     ("garbled", "not a number"),
+    ("not UTF-8", "is not UTF-8 text"),
     ("truncated", "window 7 needed"),
 ])
 def test_bad_record_fails(tmp_path, known_record, damage, message):
@@ -84,11 +94,17 @@ def test_bad_record_fails(tmp_path, known_record, damage, message):
     if damage == "garbled":
         lines[40] = lines[40].replace("e", "x", 1)
         record.write_text("".join(lines))
+    elif damage == "not UTF-8":
+        record.write_bytes("".join(lines).encode().replace(b"e", b"\xff", 1))
     elif damage == "truncated":
         record.write_text("".join(lines[:len(lines) * 3 // 4]))
     result = run_script("demo.py", "--record", str(record), "--out", str(tmp_path / "out"))
+    print(result.stderr)
     assert result.returncode != 0
     assert message in result.stderr
+    assert one_error_line(result.stderr)
+    if damage != "truncated":
+        assert str(record) in result.stderr
     assert "| 4 |" not in result.stdout
     assert not (tmp_path / "out" / "windows.png").exists()
 
@@ -140,14 +156,20 @@ def test_simulation_returns_its_status(tmp_path, capsys):
     command = [sys.executable, "-c", "import time, sys; time.sleep(0.5); print('ran'); sys.exit(3)"]
     assert demo.simulate(command, str(log), poll_seconds=0.05, polls_per_line=2, poll_limit=200) == 3
     assert log.read_text() == "ran\n"
-    assert "simulation running" in capsys.readouterr().out
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("demo: ")]
+    assert lines and all(line == "demo: simulation running for 0 minutes" for line in lines)
+
+
+def test_minutes_in_words():
+    assert [demo.minutes_text(seconds) for seconds in (20, 60, 100, 2700)] == \
+        ["0 minutes", "1 minute", "2 minutes", "45 minutes"]
 
 
 def test_simulation_stops_after_the_poll_limit(tmp_path):
     print("command that outlasts five polls and is stopped")
     marker = tmp_path / "finished"
     command = [sys.executable, "-c", f"import time; time.sleep(0.6); open({str(marker)!r}, 'w')"]
-    with pytest.raises(waves.InputError, match="did not end within 5 polls"):
+    with pytest.raises(waves.InputError, match="did not end within 0 minutes and was stopped"):
         demo.simulate(command, str(tmp_path / "run.log"), poll_seconds=0.05, polls_per_line=2, poll_limit=5)
     time.sleep(1.0)
     assert not marker.exists()
@@ -164,3 +186,169 @@ def test_model_figures_come_from_the_log(tmp_path):
     assert demo.model_figures(str(log), [5, 6]) == ([0.101, -0.2], 0.4)
     with pytest.raises(waves.InputError, match="model_window7_v"):
         demo.model_figures(str(log), [5, 7])
+    log.write_bytes(b"model_window5_v = 0.1\xff\nmodel_window6_v = -0.2\nmodel_error_pct = 0.4\n")
+    with pytest.raises(waves.InputError, match="model_window5_v is not a number"):
+        demo.model_figures(str(log), [5, 6])
+    with pytest.raises(waves.InputError, match="no such file"):
+        demo.model_figures(str(tmp_path / "absent.log"), [5, 6])
+
+
+FAKE_SIGNOFF = """
+import os
+import shutil
+import sys
+import time
+
+out = sys.argv[sys.argv.index("--out") + 1]
+mode = os.environ["FAKE_SIGNOFF_MODE"]
+folder = os.path.join(out, "spec", "tones", "tt")
+os.makedirs(folder)
+model = "".join(f"model_window{k}_v = {0.01 * k}\\n" for k in range(4, 8)) + "model_error_pct = 0.5\\n"
+print("tones tt: window4_v=0.104, error_pct=2.1, model_error_pct=0.5", flush=True)
+
+if mode == "good":
+    shutil.copy(os.environ["FAKE_RECORD"], os.path.join(folder, "waves.txt"))
+    with open(os.path.join(folder, "command.log"), "w") as handle:
+        handle.write(model)
+    print("row tones, met on the schematic: 2.1 % (at most 5) at tt")
+    print(f"Not a sign-off. Schematic of hodra_bias; runs in {out}/spec")
+elif mode == "fails":
+    with open(os.path.join(folder, "waves.txt"), "w") as handle:
+        handle.write("time v(outp)\\n0 0\\n")
+    print("Traceback (most recent call last):")
+    print('  File "spice.py", line 96, in models')
+    print('    raise slot["error"]')
+    print("FileNotFoundError: [Errno 2] No such file or directory: 'sky130.lib.spice'")
+    sys.exit(1)
+elif mode == "not UTF-8":
+    with open(os.path.join(folder, "waves.txt"), "wb") as handle:
+        handle.write(b"time v(outp)\\n0 \\xff\\n")
+    with open(os.path.join(folder, "command.log"), "w") as handle:
+        handle.write(model)
+elif mode == "waits":
+    with open(os.environ["FAKE_MARK"], "w") as handle:
+        handle.write(str(os.getpid()))
+    for _ in range(600):
+        time.sleep(0.1)
+"""
+
+
+def fake_run(tmp_path, mode, record=None):
+    """Environment in which signoff is a script that acts out one kind of run."""
+    tools = tmp_path / "tools"
+    tools.mkdir(exist_ok=True)
+    signoff = tools / "signoff"
+    signoff.write_text(f"#!{sys.executable}\n" + FAKE_SIGNOFF)
+    signoff.chmod(0o755)
+    kit = tmp_path / "kit"
+    (kit / "sky130A").mkdir(parents=True, exist_ok=True)
+    environment = {"PATH": f"{tools}{os.pathsep}{os.environ['PATH']}", "PDK_ROOT": str(kit),
+                   "FAKE_SIGNOFF_MODE": mode, "FAKE_MARK": str(tmp_path / "started")}
+    if record is not None:
+        environment["FAKE_RECORD"] = str(record)
+    return environment
+
+
+def kept_files(out):
+    names = ["signoff/spec/tones/tt/waves.txt", "signoff/spec/tones/tt/command.log", "signoff.log", "windows.png"]
+    return {name: (out / name).read_bytes() for name in names}
+
+
+@pytest.fixture(scope="module")
+def last_run(tmp_path_factory, known_record):
+    """One whole run of the demo on a fake simulation, kept as the last record."""
+    folder = tmp_path_factory.mktemp("last")
+    record = folder / "source.txt"
+    record.write_text(known_record[0])
+    result = run_script("demo.py", "--out", str(folder / "out"), env=fake_run(folder, "good", record))
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    return folder / "out", result
+
+
+def copy_of_last_run(last_run, tmp_path):
+    out = tmp_path / "out"
+    shutil.copytree(last_run[0], out)
+    return out
+
+
+def test_run_keeps_its_record_log_and_plot(last_run, known_record):
+    print("simulation that writes the known record and ends with status 0")
+    out, result = last_run
+    assert (out / "signoff" / "spec" / "tones" / "tt" / "waves.txt").read_text() == known_record[0]
+    assert not (out / "run").exists()
+    assert (out / "windows.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+    # Check signoff's row on the console, and its note and figures in the log only
+    assert "row tones, met on the schematic" in result.stdout
+    assert "Not a sign-off" not in result.stdout and "tones tt:" not in result.stdout
+    log = (out / "signoff.log").read_text()
+    assert "Not a sign-off. Schematic of hodra_bias" in log and "tones tt:" in log
+
+    # Check the table's model column, then where the record is kept
+    assert "| Model less measured (mV) |" in result.stdout
+    assert "model against transistors = 0.5 %" in result.stdout
+    assert "demo: record kept in " in result.stdout
+    assert result.stdout.index("| 7 |") < result.stdout.index("record kept") < result.stdout.index("plot written")
+
+
+@pytest.mark.parametrize("mode", ["fails", "not UTF-8"])
+def test_failed_run_keeps_the_last_record(tmp_path, last_run, mode):
+    print(f"whole run kept, then a simulation that {'fails' if mode == 'fails' else 'writes a record not in UTF-8'}")
+    out = copy_of_last_run(last_run, tmp_path)
+    before = kept_files(out)
+    result = run_script("demo.py", "--out", str(out), env=fake_run(tmp_path, mode))
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert one_error_line(result.stderr)
+    assert kept_files(out) == before
+    assert not (out / "windows.partial.png").exists()
+
+    # Find the failed run beside the last record
+    fresh = out / "run"
+    if mode == "fails":
+        assert f"signoff sim exited with status 1 (see {fresh / 'signoff.log'})" in result.stderr
+        assert "FileNotFoundError: [Errno 2]" in result.stdout
+        assert "Traceback" not in result.stdout and "raise slot" not in result.stdout
+        assert "Traceback (most recent call last):" in (fresh / "signoff.log").read_text()
+    else:
+        assert f"{fresh / 'signoff' / 'spec' / 'tones' / 'tt' / 'waves.txt'}: byte 15 is not UTF-8" in result.stderr
+
+
+@pytest.mark.parametrize("number", [signal.SIGINT, signal.SIGTERM], ids=["SIGINT", "SIGTERM"])
+def test_interrupted_run_keeps_the_last_record(tmp_path, last_run, number):
+    print(f"whole run kept, then {signal.Signals(number).name} while the simulation runs")
+    out = copy_of_last_run(last_run, tmp_path)
+    before = kept_files(out)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(fake_run(tmp_path, "waits"))
+
+    # Start the demo with Ctrl-C at its default, which a shell may have set to ignore for a background job
+    process = subprocess.Popen([sys.executable, os.path.join(ROOT, "scripts", "demo.py"), "--out", str(out)],
+                               cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True, preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    mark = tmp_path / "started"
+    for _ in range(600):
+        if mark.exists() and mark.read_text():
+            break
+        time.sleep(0.05)
+    else:
+        process.kill()
+        pytest.fail("the fake simulation never started")
+    process.send_signal(number)
+    stdout, stderr = process.communicate()
+    print(stdout, stderr)
+
+    # Check that the simulation stopped with the demo
+    simulation = int(mark.read_text())
+    try:
+        os.kill(simulation, 0)
+    except ProcessLookupError:
+        pass
+    else:
+        os.kill(simulation, signal.SIGKILL)
+        pytest.fail("the simulation outlived the demo")
+
+    assert process.returncode == 130
+    assert stderr.strip().splitlines() == ["demo: interrupted, so the last record and plot were kept"]
+    assert kept_files(out) == before

@@ -47,6 +47,25 @@ def test_clock_phase_from_the_first_capture():
     assert tones_bench.clock_phase(Record([9 * tick + 3e-9])) == pytest.approx(tick / 2 + 3e-9, abs=1e-12)
 
 
+def test_chip_edge_lateness_is_the_worst_edge():
+    print("chip edges 1.8 ns after their ticks, one 15 ns late, in either order")
+    tick = 1 / 256e3
+    on_time = [k * tick + 1.8e-9 for k in (4, 9, 30)]
+    late = 17 * tick + 15e-9
+    for edges in (on_time + [late], [late] + on_time):
+        assert tones_bench.chip_edge_lateness(edges, tick, 0.0) == pytest.approx(15e-9, abs=1e-13)
+    assert tones_bench.chip_edge_lateness(on_time, tick, 1e-9) == pytest.approx(0.8e-9, abs=1e-13)
+
+
+def test_chip_edge_past_the_limit_fails():
+    print("a chip edge 96 ns after its tick, as a lost clock breakpoint gave")
+    tick = 1 / 256e3
+    with pytest.raises(waves.InputError, match="96.0 ns after its clock edge"):
+        tones_bench.chip_edge_lateness([3 * tick + 2e-9, 1280 * tick + 96e-9], tick, 0.0)
+    with pytest.raises(waves.InputError, match="no chip edges"):
+        tones_bench.chip_edge_lateness([], tick, 0.0)
+
+
 def test_model_windows_take_the_record_numbers(tmp_path):
     print("model windows captured a few ns from the record's, listed out of order")
     record = Record([1e-3, 2e-3, 3e-3, 4e-3, 5e-3])

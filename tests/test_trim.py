@@ -146,13 +146,15 @@ def test_clock_timing_comes_from_the_clock_file(tmp_path):
     print("clock period and edge from the testbenches' clock definition")
     period, edge = trim.clock_timing(ROOT)
     assert period == pytest.approx(TICK, rel=1e-9)
-    assert edge == pytest.approx(2.5e-9, rel=1e-9)
+    assert edge == 0.0
     (tmp_path / "benches").mkdir()
     with pytest.raises(waves.InputError, match="no clock definition"):
         trim.clock_timing(str(tmp_path))
     (tmp_path / "benches" / "clock.spice").write_text(".param clock_period=7.8125u clock_edge=2.5n\n")
     with pytest.raises(waves.InputError, match="not the sequencer's tick"):
         trim.clock_timing(str(tmp_path))
+    (tmp_path / "benches" / "clock.spice").write_text(".param clock_period=3.90625u clock_edge=2.5n\n")
+    assert trim.clock_timing(str(tmp_path))[1] == pytest.approx(2.5e-9, rel=1e-9)
     (tmp_path / "benches" / "clock.spice").write_text(".param clock_period=3.90625u\n")
     with pytest.raises(waves.InputError, match="no clock_edge"):
         trim.clock_timing(str(tmp_path))
@@ -248,7 +250,7 @@ def test_deck_text_follows_the_plan(tmp_path):
     assert not any(line.startswith("vclk") for line in lines)
 
     # The 20 mV input steps in during the hold quarter of the second window
-    change = trim.window_starts(plan, 2.5e-9)[1] + trim.CHANGE
+    change = trim.window_starts(plan, 0.0)[1] + trim.CHANGE
     source = next(line for line in lines if line.startswith("vinp "))
     assert f"{change:.9g} 0.7 {change + trim.EDGE:.9g} 0.71" in source
 

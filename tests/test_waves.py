@@ -213,6 +213,14 @@ def test_time_running_backwards_fails(tmp_path):
         waves.Windows(waves.read_table(path), path, 1.8)
 
 
+def test_reader_rejects_a_binary_record(tmp_path):
+    print("a record that is not UTF-8 text fails with one message")
+    path = tmp_path / "waves.txt"
+    path.write_bytes(b"time vout\n0 \xff\xfe\n")
+    with pytest.raises(waves.InputError, match="not a text record"):
+        waves.read_table(str(path))
+
+
 def test_reader_rejects_missing_file(tmp_path):
     with pytest.raises(waves.InputError, match="no such file"):
         waves.read_table(str(tmp_path / "absent.txt"))

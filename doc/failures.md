@@ -216,6 +216,23 @@ the recorded edges, agree, but the model clocks its sequence on time, so its win
 about 0.5% and the model agreement rose from 0.061% to 0.37% of the rms (limit 4%). A bare clock, bridge
 and buffer deck run for 8 ms lost no breakpoint, so the cause inside the channel's deck was not found.
 
+The same loss was later seen early in the power deck at tt. Two CMFB phase edges, at 50.88 and 58.70 us,
+came 96 ns late. The step trace has a time point on each of those ticks and the next one 100 ns later,
+which is a tenth of the 1 us cap, so the end of the ramp was not in ngspice's breakpoint table when the
+tick was accepted. Both ticks followed a half tick with no strobe edge, whose steps had doubled
+undisturbed since the previous ramp. Why the pulse source posted no ramp end there was not found. The
+clock is now an event that goes straight into the sequencer, so no pulse source is left on it, and the
+tones bench fails a record in which a chip edge comes more than 20 ns after its tick.
+
+## Supply current rings under the trapezoidal rule
+With the clock as an event source, the power window at a 1 us cap came out 2.6% high (53.83 against 52.47
+uW at tt). After every strobe edge the supply current alternated from one time point to the next (20.8
+and 37.3 uA about 29.1 uA), which is the trapezoidal rule's undamped ringing, and the average over the
+long step that ends at the next edge took one side of it. The pulse clock had hidden this, because its
+breakpoints restarted every half tick at first order. The channel's decks now integrate with Gear, which
+damps the ringing. The window then gives 52.4745 uW at the 1 us cap, the same as at a 50 ns cap and
+within 0.002% of the trapezoidal pulse-clock deck (52.4739 uW).
+
 ## OTA headroom at full scale
 The first re-bias for full-scale headroom kept the cascodes at L = 2 um and dropped the rest gain to 68.8
 dB at slow (schematic), so the cascodes went to L = 4 um. With 120 um cascodes and the 1.8 times wider
