@@ -280,9 +280,10 @@ so, and the item stands in ``signoff/pending``.
        and the two-tone error at 0.221% against 0.160%, so the cap is 0.5 us. Gear itself moves start-up
        at tt from 185.6 to 183.7 us at either cap, because the common mode settles into its 10 mV band
        along a slow tail, where 0.17 mV of common mode moves the figure by 2 us.
-     - Runs at tt against the same decks at a 50 ns cap (README, Simulation time): supply power 52.4745 uW
-       at 0.5 us and at 50 ns (52.4739 uW before), start-up 183.68 against 183.72 us, and the tones bench
-       in the whole run.
+     - Runs at tt against the same decks at a 50 ns cap, in the release history (``doc/history.md``): supply
+       power 52.4745 uW at 0.5 us and at 50 ns (52.4739 uW before), start-up 183.68 against 183.72 us, tone
+       windows within 0.06 mV. The two-tone error is not held within its rounding: 0.129% at 0.5 us against
+       0.160% at 50 ns.
    * - H1
      - The full-scale gain row read the incremental gain at the end of the ramp (57.1, 58.1 and 55.7 dB at
        1.62 V, 125 C, tt, ss, ff) against a bound derived for a gain that is constant along the ramp. The

@@ -27,30 +27,31 @@ integrator holds and resets, and one integrator serves windows back to back with
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hodra.toml` of this release on 8 cores, with
-the sequencer co-simulated in Icarus. The mixer, OTA, CMFB switches and reset switches are simulated from
-their capacitance-only extraction, and the bias, offset DAC and gain bank from the schematic with junction
-areas and estimated wire loads, so the tool's table calls the figures schematic (Drawn cells says why).
-Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff,
-1.98 V, 125 C, resistors and capacitors low). Trim rows show the worst of five points (1.8 V at 27 C, 1.62
-and 1.98 V at -40 and 125 C), and mismatch rows hold over eight fixed-seed samples at tt. The datasheet,
-`doc/datasheet.md`, gives each row's least, typical and greatest value, and `signoff/pending` every open item.
+Every figure below comes from one whole `signoff run signoff/hodra.toml` of this release on 8 cores (the
+8-core `.ci/run` of Simulation time), with the sequencer co-simulated in Verilator. The mixer, OTA, CMFB
+and reset switches are simulated from their capacitance-only extraction, and the bias, offset DAC and gain
+bank from the schematic with junction areas and estimated wire loads, so the tool's table calls the
+figures schematic (Drawn cells says why). Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors
+and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). Trim rows show the worst
+of five points (1.8 V at 27 C, 1.62 and 1.98 V at -40 and 125 C), and mismatch rows hold over eight
+fixed-seed samples at tt. `doc/datasheet.md` gives each row's least, typical and greatest value, and
+`signoff/pending` every open item.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Supply power, N = 127 | at most 60 uW | 52.5 uW | | | power |
 | Same, with the routed sequencer's 0.78 uW added | at most 60 uW | 53.3 uW | | | power, flow |
 | Input noise at 10 kHz (.noise estimate) | at most 700 nV/rtHz | 492 | 445 | 562 | noise |
-| Two-tone error, N = 63, four windows | at most 3% | 0.160% | 0.153% | 0.145% | tones |
-| Model against transistors, two-tone windows | at most 4% | 0.320% | 0.292% | 0.268% | tones |
+| Two-tone error, N = 63, four windows | at most 3% | 0.129% | 0.128% | 0.139% | tones |
+| Model against transistors, two-tone windows | at most 4% | 0.104% | 0.085% | 0.103% | tones |
 | Differential loop phase margin | at least 60 deg | 71.6 | 75.0 | 69.0 | loop |
 | Common-mode loop phase margin | at least 60 deg | 91.1 | 89.7 | 93.0 | loop |
-| Reset settling, slow at -40 and 125 C | at most 1 mV | | 0.0003 mV | | reset |
-| Start-up to a valid first window | at most 1000 us | 186 us | 76 us | 295 us | startup |
+| Reset settling, slow at -40 and 125 C | at most 1 mV | | 0.00003 mV | | reset |
+| Start-up to a valid first window | at most 1000 us | 184 us | 76 us | 279 us | startup |
 | Zero-input window output after trim, N = 127, five points | at most 15 mV | 2.29 mV | 2.28 mV | 2.31 mV | trim |
 | Same, eight mismatch samples at tt | at most 15 mV | 3.62 mV worst | | | trim |
 | Zero-input window output before trim, eight samples | reported | 14.7 mV (3 sigma) | | | trim, block runs |
-| Window gain error after trim, five points | within +-6% | -4.49 to +4.42% | -4.43 to +4.50% | -4.84 to +4.03% | trim |
+| Window gain error after trim, five points | within +-6% | -4.48 to +4.42% | -4.42 to +4.50% | -4.84 to +4.03% | trim |
 | Sequencer bench failures, members checked | 0, at least 194 | 0, 194 | | | sequencer (RTL) |
 | Unknown outputs after reset | 0 | 0 | | | sequencer_reset (RTL) |
 | Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 1170 ns, 0.244 ns | | | flow |
@@ -67,8 +68,8 @@ worst of three states (integrating at gain codes 0 and 15, reset at code 15), wi
 phase. The OTA was re-biased for full-scale headroom (finding D1), with sinks 1.8 times wider and cascode
 biases from temperature-tracking replicas, and its tail has 163 mV of headroom at slow and -40 C (at least
 50 mV, findings P2 and R7). Each reset collapses the differential output within 0.2 us while the common
-mode dips by 15.6 mV at tt (14.7 and 14.5 mV at slow and fast), and the first window matches the third
-within 0.014 mV at every corner.
+mode dips by 15.8 mV at tt (15.0 and 14.9 mV at slow and fast), and the first window matches the third
+within 0.003 mV at every corner. Every chip edge comes within 2.1 ns of its clock tick (finding K1).
 
 The transistors put the gain at the model's trim codes (Real-number model) 1.42%, 1.49% and 1.04% above
 nominal at 1.8 V and 27 C, where the model's task gave 1.62%, 1.42% and 1.01%. The offset DAC's step at
@@ -328,8 +329,7 @@ CPU-minutes, two simulations at a time, on an 8-core Xeon at 2.0 GHz that was ru
 ## Simulation time
 
 The sequencer takes its clock as an event in Verilator, and the channel's decks integrate with Gear at a
-0.5 us step cap (findings K1 and P6). The pulse clock before restarted the step at every ramp. Time points
-a chip of one power window at tt, counted by the kind of half tick:
+0.5 us step cap (K1, P6). Time points a chip of one power window at tt, by the kind of half tick:
 
 | Half tick | Pulse clock, 1 us cap | Event clock, 0.5 us cap |
 |---|---|---|
@@ -337,14 +337,14 @@ a chip of one power window at tt, counted by the kind of half tick:
 | A CMFB phase edge (4 a chip) | 28 to 32 each, 118 a chip | 27 to 29 each, 114 a chip |
 | A mixer edge (0.45 a chip) | 31 each, 14 a chip | 31 each, 14 a chip |
 
-CPU times are on one thread, with both releases side by side on an 8-core Xeon at 2.0 GHz, each pinned to
-a core of its own. The sign-off tool's `ngbehavior=hsa` made the device loads of both 40 to 50% longer
-than ngspice's default behaviour. Each strobe edge still costs about 27 points while the step grows back
-to its cap, so the saving falls short of the third aimed at, and `run_time` stands in `signoff/pending`.
+Windows ran side by side on an 8-core Xeon at 2.0 GHz, one core each, and whole runs alone on it. The
+tool's `ngbehavior=hsa` made device loads 40 to 50% longer than ngspice's default. Each strobe edge still
+costs about 27 points, so the saving falls short of the third aimed at (`run_time`, `signoff/pending`).
 
 | Run | Steps a chip | CPU time |
 |---|---|---|
 | One 127-chip window at tt (`make window-time`), pulse clock, Icarus, trapezoidal, 1 us cap | 192 | 248.6 s |
 | Same, event clock, Verilator, Gear, 0.5 us cap (aim: a third less) | 142 | 207.7 s, 16% less |
-| The same two decks run by ngspice alone | 192, 142 | 228.8 s, 198.8 s, 13% less |
 | Event clock at 1 us, not kept (start-up and tones off their 50 ns reference), ngspice alone | 130 | 148.7 s against 192.2 s |
+| Whole `.ci/run`, clean clone, empty HOME, 8 cores, pulse clock (before), then event clock (Results) | | 398.4, 340.4 CPU-min; 63.8, 53.9 min wall |
+| Whole `.ci/run`, clean clone, pinned to two cores (`taskset -c 0,1`), pulse clock | | 315.6 CPU-min, 162.7 min wall |

@@ -105,17 +105,17 @@ from the routed netlist timed with the slow and fast Liberty views.
 | input noise at 10 kHz, mixer static, .noise estimate, extracted core | at most 700 | 492.1 | 444.8 | 562.4 | 444.8 | 492.1 | 562.4 | nV/rtHz | transistors |
 | input noise at 10 kHz, stretch | at most 600 | 492.1 | 444.8 | 562.4 | 444.8 | 492.1 | 562.4 | nV/rtHz | transistors |
 | zero-input window output, N = 127, after trim at 27 C | at most 15 | 2.291 | 2.277 | 2.307 | 1.986 | 2.141 | 2.307 | mV | transistors |
-| zero-input window output after trim, mismatch samples | at most 15 | 3.618 |  |  | 0.1794 |  | 3.618 | mV | transistors |
+| zero-input window output after trim, mismatch samples | at most 15 | 3.618 |  |  | 0.1787 |  | 3.618 | mV | transistors |
 | zero-input window output before trim, reported | reported | -19.03 |  |  | -19.03 |  | 10.32 | mV | transistors |
-| window gain against 1/200 us, after trim at 27 C | -6 to 6 | -4.487 | 4.496 | -4.839 | -4.839 | 1.417 | 4.496 | % | transistors |
-| window gain after trim, stretch | -3 to 3 | -4.487 | 4.496 | -4.839 | -4.839 | 1.417 | 4.496 | % | transistors |
-| two tones, N = 63, four windows, rms error against the ideal at tt | at most 3 | 0.1603 |  |  | 0.1603 | 0.1603 | 0.1603 | % | transistors |
-| two tones, N = 63, four windows, rms error against the ideal, extracted core | at most 3 | 0.1603 | 0.1531 | 0.1447 | 0.1447 | 0.1603 | 0.1603 | % | transistors |
-| model against transistors on the two-tone window vector | at most 4 | 0.3201 | 0.2919 | 0.2682 | 0.2682 | 0.3201 | 0.3201 | % | model and transistors |
+| window gain against 1/200 us, after trim at 27 C | -6 to 6 | -4.485 | 4.497 | -4.838 | -4.838 | 1.419 | 4.497 | % | transistors |
+| window gain after trim, stretch | -3 to 3 | -4.485 | 4.497 | -4.838 | -4.838 | 1.419 | 4.497 | % | transistors |
+| two tones, N = 63, four windows, rms error against the ideal at tt | at most 3 | 0.129 |  |  | 0.129 | 0.129 | 0.129 | % | transistors |
+| two tones, N = 63, four windows, rms error against the ideal, extracted core | at most 3 | 0.129 | 0.1276 | 0.139 | 0.1276 | 0.129 | 0.139 | % | transistors |
+| model against transistors on the two-tone window vector | at most 4 | 0.1036 | 0.08471 | 0.1028 | 0.08471 | 0.1036 | 0.1036 | % | model and transistors |
 | differential loop phase margin, CMFB in its sensing phase, extracted core | at least 60 | 71.64 | 75.04 | 69.01 | 69.01 | 72.25 | 75.6 | deg | transistors |
 | common-mode loop phase margin, CMFB in its sensing phase, extracted core | at least 60 | 91.08 | 89.7 | 93.03 | 89.7 | 91.11 | 93.1 | deg | transistors |
-| output against its reset level at the end of the reset quarter | at most 1 |  | 0.0003287 |  | 0.0002277 |  | 0.0003287 | mV | transistors |
-| from the start of a 10 us supply ramp until the output common mode stays within 10 mV of vcm, with a valid first window | at most 1000 | 185.6 | 76.22 | 294.9 | 76.22 | 185.6 | 294.9 | us | transistors |
+| output against its reset level at the end of the reset quarter | at most 1 |  | 2.64e-05 |  | 1.14e-05 |  | 2.64e-05 | mV | transistors |
+| from the start of a 10 us supply ramp until the output common mode stays within 10 mV of vcm, with a valid first window | at most 1000 | 183.7 | 76.21 | 279.3 | 76.21 | 183.7 | 279.3 | us | transistors |
 | self-checking bench: periods, three-valued cross-correlation, balance, strobes | at most 0 | 0 |  |  | 0 | 0 | 0 |  | RTL |
 | Gold family members checked, 129 of degree 7 and 65 of degree 6 | at least 194 | 194 |  |  | 194 | 194 | 194 |  | RTL |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 |  |  | 0 | 0 | 0 |  | RTL |
@@ -157,9 +157,8 @@ RTL and integrates the mixed input on R C(code) with the OTA's finite gain at th
 its input-referred
 offset at each DAC code, its saturated swing, the hold and reset gaps, and noise drawn from a seeded
 generator whose density is the `.noise` estimate. Its parameters come from block simulations of the same
-corner or mismatch sample. The model agrees with the transistors on the two-tone windows within 0.32% at
-tt, 0.29% at slow and 0.27% at fast (limit 4%). Most of that is ngspice's, which takes some late clock
-edges up to 100 ns late in the transistor deck, while the model clocks on time.
+corner or mismatch sample. The model agrees with the transistors on the two-tone windows within 0.10% at
+tt, 0.08% at slow and 0.10% at fast (limit 4%).
 
 Long records on the model (`make model-records`, one run, noise on):
 

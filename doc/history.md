@@ -137,3 +137,28 @@ the 120 minutes that CI allows.
 | Trim bench on eight mismatch samples (644 chips a run), the same | | 117.4 min, 143.2 min | | |
 | Tones bench at three corners (443 chips a run), the same | | 24.0 min, 37.7 min | | |
 | Power, noise, loop, reset, start-up, sequencer, flow and planted faults, the same (two-core, with the build, the tests and the other configurations) | | 26.0 min, 43.3 min | | |
+
+## The event clock and Gear integration
+
+The release that took the clock as an event into a Verilator co-simulation (findings K1 and P6) was
+compared at tt with the pulse-clock release and with its own decks at a 50 ns step cap, one `signoff sim`
+run of each bench, on the schematic of the bias, DAC and bank as in Results.
+
+| Figure at tt | Pulse clock, trapezoidal, 1 us cap | Event clock, Gear, 0.5 us cap | Event clock, Gear, 50 ns cap |
+|---|---|---|---|
+| Supply power | 52.4739 uW | 52.4745 uW | 52.4745 uW |
+| Start-up to a valid first window | 185.55 us | 183.68 us | 183.72 us |
+| Two-tone error, N = 63 | 0.1603% | 0.1290% | 0.1603% |
+| Model against transistors | 0.3201% | 0.1036% | 0.1307% |
+| Tone windows 4 to 7 | 0.10172, 0.11018, 0.14462, 0.10433 V | 0.10176, 0.11036, 0.14393, 0.10482 V | 0.10170, 0.11038, 0.14392, 0.10487 V |
+| Zero-input window after trim, five points | 1.996 to 2.291 mV | 1.995 to 2.291 mV | not run |
+| Gain error after trim, five points | -4.487 to +4.417% | -4.485 to +4.419% | not run |
+| Latest chip edge after its tick | 96 ns (failure notes) | 1.8 ns | 1.8 ns |
+
+The pulse clock's start-up figure was the same at a 50 ns cap (185.55 us), and Gear with the pulse clock
+gave 183.77 us, so the 1% step in start-up comes from the integration method. The common mode settles into
+its 10 mV band along a slow tail there, and 0.17 mV of common mode moves the figure by about 2 us. The
+tone windows at the 0.5 us cap agree with the 50 ns cap within 0.06 mV, but the two-tone error is a small
+difference of them and moves from 0.160% to 0.129%, beyond its rounding. The pulse clock's windows 6 and 7
+carried the late chip edges of finding K1. At a 1 us cap the event clock gave 170.18 us of start-up and a
+two-tone error of 0.221%, and was not kept.
