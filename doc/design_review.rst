@@ -357,7 +357,9 @@ so, and the item stands in ``signoff/pending``.
      - low
      - The times are measured as the README describes them, in a fresh clone with an empty HOME and in the
        order it gives, with the machine and its load stated.
-     - The run recorded in README, Getting started.
+     - One run each in a fresh clone with an empty HOME, ``make test`` then ``make demo``, pinned to two cores
+       of the 8-core Xeon while a CI run used two others: 5.0 and 9.6 minutes of wall time, 5.1 and 9.6
+       CPU-minutes (README, Getting started).
    * - U4
      - The README did not say where ``signoff`` comes from, which Python it needs or how the sequencer is
        co-simulated, did not name the review table or the failure notes, mixed earlier releases' figures

@@ -102,9 +102,9 @@ KLayout's Python module from `requirements.txt`, the co-simulation library, the 
     make demo
     make test
 
-In a fresh clone with an empty HOME, `make test` took 2.8 minutes of wall time (3.2 CPU-minutes), and then
-`make demo` 7.0 minutes (8.1 CPU-minutes), on a machine that was running another simulation beside them.
-Alone, the demo's simulation takes about 5 CPU-minutes.
+In a fresh clone with an empty HOME, in this order, `make test` took 5.0 minutes of wall time (5.1
+CPU-minutes), and then `make demo` 9.6 minutes (9.6 CPU-minutes), pinned to two cores of an 8-core Xeon
+at 2.0 GHz while a CI run kept two other cores busy.
 
 While `make demo` runs `signoff sim signoff/hodra.toml tones --corner tt`, it prints the minutes elapsed
 every minute and stops the simulation if it has not ended after 45 minutes. It then prints the rows that

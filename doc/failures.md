@@ -199,8 +199,9 @@ whole 2,010 us deck ran. The trim and tones transients then failed. In the trim 
 ngspice processes ended with a segmentation fault inside Icarus's shim (gdb: `output_cb` calling
 `vpi_remove_cb` on a stop callback that had already run), and the tones deck printed "time reversal" from
 the shim, because an analog step that the co-simulator had already been told of was rejected and redone
-earlier. Every deck therefore keeps the pulse clock through 1 kOhm, defined once in
-`benches/clock.spice`, and the time was saved elsewhere (README, Simulation time).
+earlier. The decks kept the pulse clock through 1 kOhm until the sequencer was compiled by Verilator
+for the co-simulation instead. With the same event clock, every trim, tones, start-up, reset and power
+transient of one whole 8-core run then ended normally.
 
 ## Conditional netlists break the PDK's parameters
 The first way to choose the clock source put `.if (clock_events == 1)` in the channel and the fixture.
