@@ -289,9 +289,9 @@ CI's 120. The three are signed off on their own extraction, which moved power by
 `make crossed-corners` runs each block's shortest bench, outside CI, at the crossings of the locked
 corners that the specification's ranges allow, adding the two corners of `crossed/` (slow transistors
 with resistors and capacitors low, fast with them high), and writes `build/crossed/table.md`. The table
-below is from one run of the target on the present OTA (finding X1). Loop margins are the worst of three
-states. That run was made before the clock became an event source and the channel's decks turned to Gear
-integration (Simulation time), which reach only the reset bench among these rows.
+below is from one run of the target on the present OTA (finding X1), with the OTA and switches extracted
+and the bias, DAC and bank on the schematic. Loop margins are the worst of three states. The run predates
+the event clock and Gear integration (Simulation time), which reach only the reset bench among these rows.
 
 | Row | Limit | ss, RC high, 1.62 V, 125 C | ff, RC low, 1.62 V, 125 C | ss, RC low, 1.62 V, -40 C | ss, RC low, 1.62 V, 125 C | ff, RC high, 1.62 V, 125 C | ff, RC high, 1.98 V, -40 C |
 |---|---|---|---|---|---|---|---|

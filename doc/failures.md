@@ -227,7 +227,7 @@ tones bench fails a record in which a chip edge comes more than 20 ns after its 
 
 ## Supply current rings under the trapezoidal rule
 With the clock as an event source, the power window at a 1 us cap came out 2.6% high (53.83 against 52.47
-uW at tt). After every strobe edge the supply current alternated from one time point to the next (20.8
+uW at tt, mixer, OTA, CMFB and reset switches extracted, the rest on the schematic). After every strobe edge the supply current alternated from one time point to the next (20.8
 and 37.3 uA about 29.1 uA), which is the trapezoidal rule's undamped ringing, and the average over the
 long step that ends at the next edge took one side of it. The pulse clock had hidden this, because its
 breakpoints restarted every half tick at first order. The channel's decks now integrate with Gear, which
@@ -287,3 +287,10 @@ target passed. The two sink-mismatch patches also stopped applying when the sink
 18 um stacks. The copies now run on the schematic, which is what the patches edit, the target fails
 unless each case ends in a start-up figure or the bench's refusal of the first window, and the
 patches widen all twelve foldp sink devices by 1%.
+
+## Start-up early at a 1 us cap with the event clock
+With the event clock and Gear at a 1 us cap, start-up at tt came out 170.2 us against 183.7 us for the
+same deck at a 50 ns cap, and the two-tone error 0.221% against 0.160% (schematic of the bias, DAC and
+bank, the rest extracted). The common mode settles into its 10 mV band along a slow tail, and the long
+steps between strobe edges put it about 0.2 mV low there. A pulse source kept only for its breakpoints
+did not help (169.9 us, under the trapezoidal rule). Every channel deck now caps its step at 0.5 us, which gives 183.68 us.
