@@ -65,8 +65,8 @@ which put 0.76% into the two-tone error at tt (tones bench). The benches now wri
 and the error fell to 0.14%.
 
 ## Trim run cut at 30 minutes
-A corner's trim run took about 33 minutes of CPU (trim bench at tt), longer than the 30 minutes a bench may run by default,
-and the tool stopped it before the 125 C point. The trim bench now has 60 minutes.
+A corner's trim run took about 33 minutes of CPU (trim bench at tt), longer than the 30 minutes a bench
+may run by default, and the tool stopped it before the 125 C point. The trim bench now has 60 minutes.
 
 ## Trim check read a crossed chip into a frozen window
 The trim bench checked each frozen window's chip weights from the planned window start, but the last chip
@@ -147,14 +147,14 @@ The record reader now keeps the last of repeated time points, and time that runs
 
 ## Offset of the channel held in reset
 The model's offset table was first taken from the whole channel held in reset (rst_n low), stepping the
-DAC code inside one transient. At tt (`signoff sim`, cells extracted) this gave 0.076 mV a code, while the integrating windows of the trim
-bench gave 0.38 mV a code and the untrimmed window put the mid-code offset at -0.19 mV against -0.04 mV
-in reset. The reset state is not the state that a window integrates in (the feedback runs through the
-reset switches and the CMFB's control node is precharged), and its response to the DAC is five times
-smaller. Which device causes the difference was not isolated. The block runs now take the offset at every
-code from the integrator's operating point with its DC anchors, as the noise bench does. That gives 0.40
-mV a code and -0.196 mV at mid code at tt. In the whole sign-off run it predicts the transistors'
-untrimmed N = 127 window within 0.14 mV at every corner and sample.
+DAC code inside one transient. At tt (`signoff sim`, cells extracted) this gave 0.076 mV a code, while the
+integrating windows of the trim bench gave 0.38 mV a code and the untrimmed window put the mid-code offset
+at -0.19 mV against -0.04 mV in reset. The reset state is not the state that a window integrates in (the
+feedback runs through the reset switches and the CMFB's control node is precharged), and its response to
+the DAC is five times smaller. Which device causes the difference was not isolated. The block runs now
+take the offset at every code from the integrator's operating point with its DC anchors, as the noise
+bench does. That gives 0.40 mV a code and -0.196 mV at mid code at tt. In the whole sign-off run it
+predicts the transistors' untrimmed N = 127 window within 0.14 mV at every corner and sample.
 
 ## Mismatch draws follow the netlist
 A mismatch sample draws each device's deviation in the order in which the netlist expands, so a block
@@ -227,12 +227,13 @@ tones bench fails a record in which a chip edge comes more than 20 ns after its 
 
 ## Supply current rings under the trapezoidal rule
 With the clock as an event source, the power window at a 1 us cap came out 2.6% high (53.83 against 52.47
-uW at tt, mixer, OTA, CMFB and reset switches extracted, the rest on the schematic). After every strobe edge the supply current alternated from one time point to the next (20.8
-and 37.3 uA about 29.1 uA), which is the trapezoidal rule's undamped ringing, and the average over the
-long step that ends at the next edge took one side of it. The pulse clock had hidden this, because its
-breakpoints restarted every half tick at first order. The channel's decks now integrate with Gear, which
-damps the ringing. The window then gives 52.4745 uW at the 1 us cap, the same as at a 50 ns cap and
-within 0.002% of the trapezoidal pulse-clock deck (52.4739 uW).
+uW at tt, mixer, OTA, CMFB and reset switches extracted, the rest on the schematic). After every strobe
+edge the supply current alternated from one time point to the next (20.8 and 37.3 uA about 29.1 uA), which
+is the trapezoidal rule's undamped ringing, and the average over the long step that ends at the next edge
+took one side of it. The pulse clock had hidden this, because its breakpoints restarted every half tick at
+first order. The channel's decks now integrate with Gear, which damps the ringing. The window then gives
+52.4745 uW at the 1 us cap, the same as at a 50 ns cap and within 0.002% of the trapezoidal pulse-clock
+deck (52.4739 uW).
 
 ## OTA headroom at full scale
 The first re-bias for full-scale headroom kept the cascodes at L = 2 um and dropped the rest gain to 68.8
@@ -292,5 +293,6 @@ patches widen all twelve foldp sink devices by 1%.
 With the event clock and Gear at a 1 us cap, start-up at tt came out 170.2 us against 183.7 us for the
 same deck at a 50 ns cap, and the two-tone error 0.221% against 0.160% (schematic of the bias, DAC and
 bank, the rest extracted). The common mode settles into its 10 mV band along a slow tail, and the long
-steps between strobe edges put it about 0.2 mV low there. A pulse source kept only for its breakpoints
-did not help (169.9 us, under the trapezoidal rule). Every channel deck now caps its step at 0.5 us, which gives 183.68 us.
+steps between strobe edges put it about 0.2 mV low there. A pulse source kept only for its breakpoints did
+not help (169.9 us, under the trapezoidal rule). Every channel deck now caps its step at 0.5 us, which
+gives 183.68 us.
