@@ -154,7 +154,10 @@ so, and the item stands in ``signoff/pending``.
        window at tt costs 207.7 s of CPU against 248.6 s for the pulse-clock deck, side by side on one
        machine (16% less, against the third aimed at), and stands in ``signoff/pending``; the two-core CI
        run took 170 CPU-minutes and 88 minutes, and a second one on another machine of the same kind 316
-       CPU-minutes and 162.7 minutes, past CI's 120 minutes, both with the pulse clock.
+       CPU-minutes and 162.7 minutes, past CI's 120 minutes, both with the pulse clock. On an 8-core AMD
+       EPYC, clean clones pinned to two cores took 104.7 CPU-minutes and 54.6 minutes with the event clock
+       against 119.9 and 62.3 with the pulse clock (13% less CPU), and 123.9 CPU-minutes and 21.6 minutes
+       on 8 cores with the event clock, each exiting 0.
    * - C4
      - The power row leaves out the sequencer's own gates.
      - low
@@ -237,7 +240,9 @@ so, and the item stands in ``signoff/pending``.
      - The bench-by-bench count and the two whole CI runs in README, Simulation time: the whole ``.ci/run`` in a clean clone pinned to two cores took 170 CPU-minutes and 88 minutes of wall time, within 200 and 110, with every figure equal to the 8-core run of Results; on 8 cores it took 211 CPU-minutes and 34.1 minutes, just over the 200 and 30 aimed at, and those aims stay in ``signoff/pending``.
        A second two-core run in a clean clone, on another machine of the same kind, took 316 CPU-minutes
        and 162.7 minutes (exit 0, every figure equal), because each bench group cost 1.5 to 2.0 times its
-       CPU in the first two-core run.
+       CPU in the first two-core run. On an 8-core AMD EPYC the event-clock release took 104.7 CPU-minutes
+       and 54.6 minutes pinned to two cores, and 123.9 CPU-minutes and 21.6 minutes on 8 cores (README,
+       Simulation time).
    * - P2
      - Drawing the bias would remove the device that the reset bench probes for the tail's Vdsat.
      - high

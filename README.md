@@ -27,15 +27,15 @@ integrator holds and resets, and one integrator serves windows back to back with
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hodra.toml` of this release on 8 cores (the
-8-core `.ci/run` of Simulation time), with the sequencer co-simulated in Verilator. The mixer, OTA, CMFB
-and reset switches are simulated from their capacitance-only extraction, and the bias, offset DAC and gain
-bank from the schematic with junction areas and estimated wire loads, so the tool's table calls the
-figures schematic (Drawn cells says why). Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors
-and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). Trim rows show the worst
-of five points (1.8 V at 27 C, 1.62 and 1.98 V at -40 and 125 C), and mismatch rows hold over eight
-fixed-seed samples at tt. `doc/datasheet.md` gives each row's least, typical and greatest value, and
-`signoff/pending` every open item.
+Every figure below comes from one whole `signoff run signoff/hodra.toml` of this release on the Xeon's 8
+cores (`.ci/run`, Simulation time; the EPYC's two runs gave the same datasheet), with the sequencer
+co-simulated in Verilator. The mixer, OTA, CMFB and reset switches are simulated from their
+capacitance-only extraction, and the bias, offset DAC and gain bank from the schematic with junction areas
+and estimated wire loads, so the tool calls the figures schematic (Drawn cells says why). Corners are tt
+(1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C,
+resistors and capacitors low). Trim rows show the worst of five points (1.8 V at 27 C, 1.62 and 1.98 V at
+-40 and 125 C), and mismatch rows hold over eight fixed-seed samples at tt. `doc/datasheet.md` gives each
+row's least, typical and greatest value, and `signoff/pending` every open item.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -337,14 +337,14 @@ The sequencer takes its clock as an event in Verilator, and the channel's decks 
 | A CMFB phase edge (4 a chip) | 28 to 32 each, 118 a chip | 27 to 29 each, 114 a chip |
 | A mixer edge (0.45 a chip) | 31 each, 14 a chip | 31 each, 14 a chip |
 
-Windows ran side by side on an 8-core Xeon at 2.0 GHz, one core each, and whole runs alone on it. The
-tool's `ngbehavior=hsa` made device loads 40 to 50% longer than ngspice's default. Each strobe edge still
-costs about 27 points, so the saving falls short of the third aimed at (`run_time`, `signoff/pending`).
+Windows ran side by side on an 8-core Xeon at 2.0 GHz, one core each; whole runs alone on it and on an
+8-core AMD EPYC (exit 0). The tool's `ngbehavior=hsa` made device loads 40 to 50% longer than ngspice's
+default. Each strobe edge still costs about 27 points (`run_time` in `signoff/pending`).
 
 | Run | Steps a chip | CPU time |
 |---|---|---|
 | One 127-chip window at tt (`make window-time`), pulse clock, Icarus, trapezoidal, 1 us cap | 192 | 248.6 s |
 | Same, event clock, Verilator, Gear, 0.5 us cap (aim: a third less) | 142 | 207.7 s, 16% less |
 | Event clock at 1 us, not kept (start-up and tones off their 50 ns reference), ngspice alone | 130 | 148.7 s against 192.2 s |
-| Whole `.ci/run`, clean clone, empty HOME, 8 cores, pulse clock (before), then event clock (Results) | | 398.4, 340.4 CPU-min; 63.8, 53.9 min wall |
-| Whole `.ci/run`, clean clone, pinned to two cores (`taskset -c 0,1`), pulse clock | | 315.6 CPU-min, 162.7 min wall |
+| Whole `.ci/run`, clean clone, empty HOME, Xeon, 8 cores, pulse clock, then event clock (Results) | | 398.4, 340.4 CPU-min; 63.8, 53.9 min wall |
+| Same, EPYC, pinned to two cores (`taskset -c 0,1`): pulse clock, event clock; then 8 cores, event clock | | 119.9, 104.7, 123.9 CPU-min; 62.3, 54.6, 21.6 min wall |
