@@ -158,9 +158,11 @@ so, and the item stands in ``signoff/pending``.
        EPYC, clean clones pinned to two cores took 104.7 CPU-minutes and 54.6 minutes with the event clock
        against 119.9 and 62.3 with the pulse clock (13% less CPU), and 123.9 CPU-minutes and 21.6 minutes
        on 8 cores with the event clock, each exiting 0. The output bridges' edges at 5 ns instead of 1 ns
-       gave a power window at tt 10% fewer time points (16,389 against 18,214) at the same power, but are
-       slower than the sequencer's output buffer gives (about 0.1 ns at tt into 10 fF, up to 1.8 ns at ss
-       into 92 fF, kit Liberty), so they were not kept (``signoff/pending``).
+       gave a power window at tt 10% fewer time points (16,389 against 18,214) at the same power
+       (``signoff sim signoff/hodra.toml power --corner tt`` on patched copies, schematic label, EPYC),
+       but the sequencer's output buffer gives about 0.1 ns at tt into the flow's 10 fF and 1.8 ns at ss
+       into 92 fF, reaching 5 ns only into about 0.26 pF (kit Liberty), so they were not kept
+       (``signoff/pending``).
    * - C4
      - The power row leaves out the sequencer's own gates.
      - low
