@@ -5,7 +5,7 @@ The channel plan was reviewed before design work, by reading and hand calculatio
 specification and the kit's model files. A second review of the plan added the cases S1 to S3. Later
 reviews added C1 to C5 (the first cut), D1 to D4 and N1 to N3 (the drawn core), P1 to P6 (the changes for
 cost, headroom and the last drawn cells), H1, H2, U1 to U4, K1 and X1 (the re-biased OTA and the README)
-and Q2 (the plan for the passives). Each row gives the failing case, its severity, the fix now in the design, and the bench, test
+and Q1 to Q5 (the plan for the passives and the assembled macro). Each row gives the failing case, its severity, the fix now in the design, and the bench, test
 or run that covers it. Where the covering test is not built yet or a figure is still missed, the row says
 so, and the item stands in ``signoff/pending``.
 
@@ -208,10 +208,10 @@ so, and the item stands in ``signoff/pending``.
        perimeter term would add about 1.1% to Cf and more to the small trim units, about 0.3 of a gain code at
        slow.
      - low
-     - None while the capacitors stay schematic kit devices, as the specification has them. When they are
-       drawn, Cf and the bank are to be modelled as their unit arrays and the bank re-centred.
-     - No test. The capacitors are schematic devices in every run, and the effect (about 0.3 of a gain code
-       at slow) is recorded here.
+     - Cf and the bank are drawn in ``hodra_feedback_caps`` as arrays of one 29.85 um unit, which the
+       schematic lists unit by unit, so each corner's perimeter term is in the schematic and the extraction
+       alike, and the bank was re-centred on them (Q1).
+     - The rows of ``signoff/caps.toml`` and the trim bench on the extracted array (Q1).
    * - N1
      - Rebuilding the demo's table from a bad record deleted the last run's plot.
      - medium
@@ -332,6 +332,26 @@ so, and the item stands in ``signoff/pending``.
      - The tones bench prints ``chip_edge_late_ns``, the worst delay of a recorded chip edge after its
        tick, and fails the record above 20 ns (tests in ``tests/test_tones_bench.py``): 1.8 ns at tt
        (``signoff sim signoff/hodra.toml tones --corner tt``).
+   * - Q1
+     - Slow trimmed at code 0.0 and fast at 14.83, so no shift of the fixed part left half a code at both
+       ends, and drawn as units of the old 27.53 um step, the kit's perimeter term (0.35, 0.19 and 0.03
+       fF/um) made Cf 1.41, 0.96 and 0.32% larger and the span 15.16 codes. A 30 um unit could not build Cs
+       or Cr.
+     - high
+     - Cf is 21 units and bank bit k is 2^k units of one 29.85 um square in ``hodra_feedback_caps``, so the
+       perimeter term grows with the area and the bank stays binary at every corner. The unit was chosen
+       with each corner's own coefficient so that slow and fast land about one code inside the ends, and no
+       fractional element is needed. Cs and Cr are four units and one unit of their own 11.03 um square.
+       A step is 4.54% of gain at code 1 and 2.77% at code 15 (3.86% and 2.4% before), so a part that lands
+       half-way between codes keeps up to 2.27% of residual at the slow end. The five trim points leave
+       about 1.55% either side of the aim, so such a part could miss the gain row at one temperature. The
+       three corners land near whole codes.
+     - The rows of ``signoff/caps.toml``, extracted at tt, slow and fast: bank steps within 0.10% of 1:2:4:8
+       with clear bits parked, Cf and the bank's full scale within 0.13% of the schematic. The trim bench with
+       both passive cells extracted (``signoff sim`` at each corner): codes 1, 6 and 14, fractional codes
+       1.05, 6.24 and 13.91 for the release's trimmed R C of 196.95 us (margins of 1.05 codes at code 0 and
+       1.09 at code 15), and the gain row at -4.22 to +4.72%, -3.57 to +5.42% and -4.67 to +4.22% (slow, tt,
+       fast) against +-6%. Tt lands 0.24 of a code high, which is its +5.42% at -40 C.
    * - Q2
      - A 66 dB bound on the secant gain lets a full-scale window err by up to (1 + T/2RC)/A = 0.298%, and
        0.309% at the lowest trimmed R C, and turning the incremental row into a stretch row would stop its
@@ -341,6 +361,36 @@ so, and the item stands in ``signoff/pending``.
        in its derivation: T/2RC = 5.16, so 68 dB keeps the error within 0.245%. The incremental row stays
        binding at -40 C.
      - As H1. The swing bench's window error uses T = 1976.6 us and R C = 191.4 us.
+   * - Q3
+     - A configuration listing only hodra_integrator and hodra_mixer cannot run its benches, because the
+       tones bench includes the integrator's schematic after a flat extraction of it, and the model's
+       block runs and LVS need the child cells.
+     - medium
+     - To be built with the integrator drawn whole: the configuration lists the child cells too, and the
+       benches include the integrator's schematic only where the netlist lacks it.
+     - Not built yet. The drawn integrator stands in ``signoff/pending`` as ``hodra_integrator``.
+   * - Q4
+     - Once the integrator is drawn, its schematic can hold no wire estimates, so the trim, start-up and
+       tones rows at slow and fast would run with no wire loads.
+     - medium
+     - To be built with the integrator drawn whole: the wire loads move to a simulation-only file generated
+       from the integrator's extraction, which the channel's fixtures include and LVS never reads.
+     - Not built yet (``hodra_integrator`` in ``signoff/pending``). Until then the integrator's schematic
+       keeps its estimated wire loads.
+   * - Q5
+     - The planted input-resistor fault edited the integrator's resistor lines, which moved into
+       ``hodra_input_resistors``, and a schematic-only change to a drawn cell moves nothing in a run of its
+       extraction, because LVS does not compare resistor bodies.
+     - medium
+     - ``tests/faults/input_resistor_double_length.patch`` lengthens every strip to 1003.2 um in the cell's
+       schematic and in the one strip-length line of its layout script, and the fault's build remakes the
+       cell's GDS, so the channel simulates the lengthened extraction. The cell's own rows hold each leg's
+       extracted resistance to the schematic's at the same corner (0.5%) and to the other leg (0.1%), and
+       one leg's noise to 4kTR (0.98 to 1.02), because the kit's older library models the strip without
+       noise.
+     - ``signoff run signoff/hodra.toml`` reports the fault caught on the noise row (FAULTFIG). The rows of
+       ``signoff/resistors.toml``: 0.000%, 0.000% and 1.000 at tt, slow and fast, extracted. A copy drawn
+       with 505 um strips failed the schematic row at 0.68%.
    * - U1
      - ``make demo`` emptied the last record and log before its simulation started, so a failed or
        interrupted run left the ``--record`` command nothing to read.

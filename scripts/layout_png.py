@@ -18,7 +18,13 @@ LAYERS = [
     ((68, 20), 0x1e88e5, 2, "met1"),
     ((69, 20), 0xfb8c00, 3, "met2"),
     ((68, 44), 0x263238, 0, "via1"),
+    ((86, 20), 0xf06292, 1, "rpm"),
+    ((70, 20), 0x00897b, 3, "met3"),
+    ((89, 44), 0x5e35b1, 2, "capm"),
+    ((71, 20), 0xfdd835, 1, "met4"),
+    ((72, 20), 0x6d4c41, 1, "met5"),
 ]
+MAX_ASPECT = 6
 
 
 def render(gds, png, size):
@@ -51,16 +57,26 @@ def render(gds, png, size):
         props.dither_pattern = stipple
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    view.zoom_fit()
+
+    # show only the lower or left end of a very slender cell
+    # Its devices would otherwise be narrower than a pixel.
+    box = top.dbbox()
+    end = ""
+    if box.height() > MAX_ASPECT * box.width():
+        box = db.DBox(box.left, box.bottom, box.right, box.bottom + MAX_ASPECT * box.width())
+        end = ", lower end"
+    elif box.width() > MAX_ASPECT * box.height():
+        box = db.DBox(box.left, box.bottom, box.left + MAX_ASPECT * box.height(), box.top)
+        end = ", left end"
+    view.zoom_box(box)
 
     # size the picture by its longer side
-    box = top.dbbox()
     scale = size / max(box.width(), box.height())
     width = max(1, round(box.width() * scale))
     height = max(1, round(box.height() * scale))
     png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(png), width, height)
-    print(f"layout_png: {gds} -> {png} ({width} x {height})")
+    print(f"layout_png: {gds} -> {png} ({width} x {height}{end})")
 
 
 def main(argv=None):

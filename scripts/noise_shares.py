@@ -14,8 +14,8 @@ LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 TOTAL = "onoise_spectrum"
 
 # block of each top-level instance name, by prefix
-BLOCKS = [("xota", "OTA"), ("xdac", "offset DAC"), ("xbias", "bias"), ("xrp", "input resistors"),
-          ("xrn", "input resistors"), ("xbank", "gain bank"), ("xreset", "reset switches"),
+BLOCKS = [("xota", "OTA"), ("xdac", "offset DAC"), ("xbias", "bias"), ("xres", "input resistors"),
+          ("xbank", "gain bank"), ("xreset", "reset switches"),
           ("xcmfb", "CMFB switches"), ("xmix", "mixer"), ("rin", "source resistors")]
 
 

@@ -63,6 +63,23 @@ def test_every_gds_is_drawn(tmp_path):
     assert png_size(tmp_path / "doc" / "layout_second.png") == (160, 40)
 
 
+@pytest.mark.parametrize("width_nm, height_nm, expected, end", [
+    (1000, 10000, (80, 480), "lower end"),
+    (10000, 1000, (480, 80), "left end"),
+    (1000, 5000, (96, 480), None),
+])
+def test_slender_cell_shows_one_end(tmp_path, width_nm, height_nm, expected, end):
+    print(f"drawing a {width_nm} x {height_nm} nm box, at most six times longer than wide")
+    make_gds(tmp_path / "strip.gds", "strip", width_nm, height_nm)
+    result = run_script("--gds-dir", tmp_path, "--out-dir", tmp_path / "doc", "--size", 480)
+    assert result.returncode == 0, result.stderr
+    assert png_size(tmp_path / "doc" / "layout_strip.png") == expected
+    if end:
+        assert end in result.stdout
+    else:
+        assert " end" not in result.stdout
+
+
 def test_missing_gds_fails(tmp_path):
     print("asking for a cell that has no GDS")
     make_gds(tmp_path / "first.gds", "first", 4000, 4000)

@@ -7,13 +7,13 @@ from test_waves import run_script
 # three devices, one of them with parts listed under it, whose powers add to the total
 DEVICES = {
     "onoise.m.xint.xota.xin1.msky130_fd_pr__pfet_01v8_lvt": 3e-8,
-    "onoise_r.xint.xrp0.rbody": 4e-8,
+    "onoise_r.xint.xres.xrp0.rbody": 4e-8,
     "onoise.m.xint.xdac.xunit0.msky130_fd_pr__pfet_01v8_lvt": 1e-8,
 }
 PARTS = {
     "onoise.m.xint.xota.xin1.msky130_fd_pr__pfet_01v8_lvt.1overf": 2e-8,
     "onoise.m.xint.xota.xin1.msky130_fd_pr__pfet_01v8_lvt.id": 2.2e-8,
-    "onoise_r.xint.xrp0.rbody_thermal": 4e-8,
+    "onoise_r.xint.xres.xrp0.rbody_thermal": 4e-8,
 }
 
 
@@ -41,7 +41,7 @@ def test_shares_of_known_powers(tmp_path):
     assert result.returncode == 0, result.stderr
     values = shares(result.stdout)
     total = 9 + 16 + 1
-    assert abs(values["xint.xrp0"] - 100 * 16 / total) < 0.01
+    assert abs(values["xint.xres.xrp0"] - 100 * 16 / total) < 0.01
     assert abs(values["xint.xota.xin1"] - 100 * 9 / total) < 0.01
     assert abs(values["input resistors"] - 100 * 16 / total) < 0.01
     assert abs(values["offset DAC"] - 100 * 1 / total) < 0.01
@@ -51,7 +51,7 @@ def test_largest_share_listed_first_in_both_orders(tmp_path):
     for order in (DEVICES, dict(reversed(list(DEVICES.items())))):
         result = run_script("noise_shares.py", "--file", str(write(tmp_path / "n.txt", devices=order)))
         lines = [line.split() for line in result.stdout.splitlines() if line.startswith("  xint")]
-        assert lines[0][0] == "xint.xrp0"
+        assert lines[0][0] == "xint.xres.xrp0"
         assert lines[-1][0] == "xint.xdac.xunit0"
 
 

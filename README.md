@@ -200,7 +200,7 @@ transistors. The untrimmed N = 127 window comes from the block runs (offset code
 simulation. The tones bench runs the model without noise on the transistor deck's recorded input and pins,
 and prints `model_error_pct`, the rms difference of the four tone windows in % of the transistors' rms.
 
-One run of `make model-records` (outside CI) gave the table below, from frozen N = 127 windows at 33 DC
+One run of `make model-records` (outside CI), before the passives were drawn, gave the table below, from frozen N = 127 windows at 33 DC
 inputs from -80 to +80 mV and 64 two-tone windows (3.1 and 11.7 kHz, 200 mV each, member 2, N = 63) with
 the model's noise (seed 1), trimmed at 27 C and 1.8 V, at each corner's own point and at 1.62 V and 125 C.
 Nothing clips, because the OTA saturates near 1.44 V differential. At 1.62 V and 125 C the windows at
@@ -243,9 +243,9 @@ DRC nor LVS was run on the sequencer's GDS, because the macro's own layout does 
 
 ## Drawn cells
 
-Magic scripts under `layout/` draw every transistor, one cell each, from the PDK's device generators (the
-input pair as a 4 by 10 array, the DAC's 31 unit sources in a common-centroid array). Resistors and
-capacitors stay schematic. Each cell's `signoff/` configuration holds DRC (KLayout and Magic), LVS
+Magic scripts under `layout/` draw every cell of the integrator but the integrator itself, one cell each,
+from the PDK's device generators (the input pair as a 4 by 10 array, the DAC's 31 unit sources and the
+capacitor units in common-centroid arrays). Each cell's `signoff/` configuration holds DRC (KLayout and Magic), LVS
 (netgen) and rows on the extracted cell, from one run each and the secant row from the two-core CI run.
 
 | Cell | Area | Row | Limit | tt | slow | fast |
@@ -262,6 +262,13 @@ capacitors stay schematic. Each cell's `signoff/` configuration holds DRC (KLayo
 | hodra_offset_dac | 8564 um2 | worst code step against the mean step | at most 0.5 LSB | 0.016 LSB | 0.019 LSB | 0.017 LSB |
 | hodra_gain_bank | 1550 um2 | worst join gate on-resistance, 0.7 to 0.9 V | at most 160 kOhm | 6.70 kOhm | 66.0 kOhm | 3.22 kOhm |
 | hodra_bias | 21588 um2 | worst mirrored current against its ideal | at most 10% | 3.57% | 4.60% | 5.38% |
+| hodra_input_resistors | 8188 um2 | worse leg's resistance against the schematic's | at most 0.5% | 0.000% | 0.000% | 0.000% |
+| | | positive leg against negative leg | at most 0.1% | 0.000% | 0.000% | 0.000% |
+| | | one leg's noise at 1 kHz over sqrt(4kTR) | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 |
+| hodra_feedback_caps | 199921 um2 | worst bank step against 1:2:4:8, clear bits parked | at most 0.5% | 0.089% | 0.079% | 0.100% |
+| | | Cf and the bank's full scale against the schematic | at most 1% | 0.114% | 0.101% | 0.129% |
+| | | Cfp against Cfn | at most 0.2% | 0.0002% | 0.0002% | 0.0003% |
+| | | Cf and bank bit 0 (no limit) | | 37.84, 1.803 pF | 42.46, 2.022 pF | 33.47, 1.594 pF |
 
 The mixer's bound keeps its gates under 0.5% of the 4 MOhm input resistance, and the reset bound settles
 75 pF within 1 mV in the 3.9 us reset quarter after an overload. A full-scale window falls short by up to
@@ -280,18 +287,27 @@ the DAC's extraction holds 29 dummy units (80 devices against 51). With the bias
 CPU-minutes of trim and tones (`doc/history.md`) to about 245 and the run to about 135 minutes, beyond
 CI's 120. The three are signed off on their own extraction, which moved power by under 0.01 uW.
 
-| hodra_ota | hodra_mixer | hodra_reset | hodra_cmfb | hodra_offset_dac | hodra_gain_bank | hodra_bias |
-|---|---|---|---|---|---|---|
-| ![OTA](doc/layout_hodra_ota.png) | ![mixer](doc/layout_hodra_mixer.png) | ![reset](doc/layout_hodra_reset.png) | ![CMFB](doc/layout_hodra_cmfb.png) | ![DAC](doc/layout_hodra_offset_dac.png) | ![bank](doc/layout_hodra_gain_bank.png) | ![bias](doc/layout_hodra_bias.png) |
+The input resistors and capacitors add only passive devices, so the channel simulates their extraction.
+One window at tt took 349 s of CPU against 352 s on the schematic over six rounds side by side, and 827
+against 806 s (2.6% more) over all thirteen rounds run one pair at a time, on an 8-core AMD EPYC whose
+rounds ranged from 13% less to 34% more. Cf is 21 and the bank's bits 1, 2, 4 and 8 units of one 29.85 um
+square, so the kit's perimeter term scales with the area at every corner (finding D4). The corners land at
+codes 1.05, 6.24 and 13.91 (slow, tt, fast), about one code inside each end. A step is 4.54% of gain at
+code 1 and 2.77% at code 15, so a part landing half-way near code 1 keeps up to 2.27% (finding Q1). Each
+unit's top-plate contact is a 2 um landing, because Magic counts a full one as about 80 fF more (failure
+notes). The resistor cell interleaves the legs' eight strips, with a dummy strip at each end.
+
+| hodra_ota | hodra_mixer | hodra_reset | hodra_cmfb | hodra_offset_dac | hodra_gain_bank | hodra_bias | hodra_input_resistors (lower end) | hodra_feedback_caps |
+|---|---|---|---|---|---|---|---|---|
+| ![OTA](doc/layout_hodra_ota.png) | ![mixer](doc/layout_hodra_mixer.png) | ![reset](doc/layout_hodra_reset.png) | ![CMFB](doc/layout_hodra_cmfb.png) | ![DAC](doc/layout_hodra_offset_dac.png) | ![bank](doc/layout_hodra_gain_bank.png) | ![bias](doc/layout_hodra_bias.png) | ![resistors](doc/layout_hodra_input_resistors.png) | ![capacitors](doc/layout_hodra_feedback_caps.png) |
 
 ## Crossed corners
 
 `make crossed-corners` runs each block's shortest bench, outside CI, at the crossings of the locked
-corners that the specification's ranges allow, adding the two corners of `crossed/` (slow transistors
-with resistors and capacitors low, fast with them high), and writes `build/crossed/table.md`. The table
-below is from one run of the target on the present OTA (finding X1), with the OTA and switches extracted
-and the bias, DAC and bank on the schematic. Loop margins are the worst of three states. The run predates
-the event clock and Gear integration (Simulation time), which reach only the reset bench among these rows.
+corners that the specification allows, adding the two corners of `crossed/` (slow transistors with
+resistors and capacitors low, fast with them high), and writes `build/crossed/table.md`. The table is from
+one run on the present OTA (finding X1), with the OTA and switches extracted, before the passives were
+drawn and before the event clock. Loop margins are the worst of three states.
 
 | Row | Limit | ss, RC high, 1.62 V, 125 C | ff, RC low, 1.62 V, 125 C | ss, RC low, 1.62 V, -40 C | ss, RC low, 1.62 V, 125 C | ff, RC high, 1.62 V, 125 C | ff, RC high, 1.98 V, -40 C |
 |---|---|---|---|---|---|---|---|
@@ -306,11 +322,9 @@ the event clock and Gear integration (Simulation time), which reach only the res
 | CMFB switch on-resistance (kOhm) | at most 1000 | 37.1 | 17.8 | 83.3 | 37.1 | 17.8 | 7.84 |
 
 Every row holds at every crossing. The noise exceeds the 600 nV/rtHz stretch at 1.62 V and 125 C with
-high resistors (622 at ss and 654 at ff), as the pair's gm falls and resistor noise rises. The OTA's gain
-and the switches' resistances do not depend on the resistor and capacitor corner, so two of their columns
-repeat a point. Tail headroom is a stretch row of `crossed/hodra.toml`. The long transients (tones, trim,
-power, start-up) are not run at the crossings. The run took 32.6 minutes of wall time and 57.1
-CPU-minutes, two simulations at a time, on an 8-core Xeon at 2.0 GHz that was running other simulations.
+high resistors (622 at ss and 654 at ff). Tail headroom is a stretch row of `crossed/hodra.toml`, and the
+long transients are not run at the crossings. The run took 32.6 minutes and 57.1 CPU-minutes, two
+simulations at a time, on the Xeon while it ran other simulations.
 
 ## Other targets
 
@@ -329,17 +343,10 @@ CPU-minutes, two simulations at a time, on an 8-core Xeon at 2.0 GHz that was ru
 ## Simulation time
 
 The sequencer takes its clock as an event in Verilator, and the channel's decks integrate with Gear at a
-0.5 us step cap (K1, P6). Time points a chip of one power window at tt, by the kind of half tick:
-
-| Half tick | Pulse clock, 1 us cap | Event clock, 0.5 us cap |
-|---|---|---|
-| No strobe edge (3.6 a chip) | 17 each, 60 a chip | 4 each, 14 a chip |
-| A CMFB phase edge (4 a chip) | 28 to 32 each, 118 a chip | 27 to 29 each, 114 a chip |
-| A mixer edge (0.45 a chip) | 31 each, 14 a chip | 31 each, 14 a chip |
-
-Windows ran side by side on an 8-core Xeon at 2.0 GHz, one core each; whole runs alone on it and on an
-8-core AMD EPYC (exit 0). The tool's `ngbehavior=hsa` made device loads 40 to 50% longer than ngspice's
-default. Each strobe edge still costs about 27 points (`run_time` in `signoff/pending`).
+0.5 us step cap (K1, P6). Each strobe edge still costs about 27 time points (`run_time` in
+`signoff/pending`, and the count by kind of half tick in `doc/history.md`). The tool's `ngbehavior=hsa`
+made device loads 40 to 50% longer than ngspice's default. Windows ran side by side on an 8-core Xeon at
+2.0 GHz, one core each, and whole runs alone on it and on an 8-core AMD EPYC (exit 0).
 
 | Run | Steps a chip | CPU time |
 |---|---|---|

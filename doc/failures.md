@@ -296,3 +296,13 @@ bank, the rest extracted). The common mode settles into its 10 mV band along a s
 steps between strobe edges put it about 0.2 mV low there. A pulse source kept only for its breakpoints did
 not help (169.9 us, under the trapezoidal rule). Every channel deck now caps its step at 0.5 us, which
 gives 183.68 us.
+
+## MIM units extracted 4.4% high
+The first drawing of hodra_feedback_caps took the kit generator's full top-plate contact, which covers
+each unit with met4. Magic's extraction counts met4-over-met3 overlap capacitance there, about 80 fF a
+29.85 um unit, although the top plate lies between the two on met4's own net and the kit's MIM model
+already holds the unit's whole capacitance. Cf came out 39.46 pF against 37.80 pF from the schematic at
+tt, which would have moved every corner's trim code down by about two and put slow below code 0. Each
+active unit now has a 2 um contact landing under its met5 riser, which leaves 4 um2 of met4 over the
+plate, and Cf extracts 0.11% above the schematic. The cell's schematic_error row holds Cf and the bank's
+full scale to within 1% of the schematic, because LVS passes sizes within 1% and never sees wiring.

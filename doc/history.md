@@ -162,3 +162,11 @@ tone windows at the 0.5 us cap agree with the 50 ns cap within 0.06 mV, but the 
 difference of them and moves from 0.160% to 0.129%, beyond its rounding. The pulse clock's windows 6 and 7
 carried the late chip edges of finding K1. At a 1 us cap the event clock gave 170.18 us of start-up and a
 two-tone error of 0.221%, and was not kept.
+
+Time points a chip of one power window at tt, by the kind of half tick, before and after the change:
+
+| Half tick | Pulse clock, 1 us cap | Event clock, 0.5 us cap |
+|---|---|---|
+| No strobe edge (3.6 a chip) | 17 each, 60 a chip | 4 each, 14 a chip |
+| A CMFB phase edge (4 a chip) | 28 to 32 each, 118 a chip | 27 to 29 each, 114 a chip |
+| A mixer edge (0.45 a chip) | 31 each, 14 a chip | 31 each, 14 a chip |
