@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 # Feedback capacitors against the schematic
 
-import argparse
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -12,7 +10,6 @@ import waves  # noqa: E402
 
 SCRIPT = "caps_steps"
 DECK = "benches/caps_steps.sp"
-SCHEMATIC = "circuits/hodra_feedback_caps.spice"
 CELL = "hodra_feedback_caps"
 COPY = "hodra_feedback_caps_schematic"
 SIDES = ("p", "n")
@@ -23,34 +20,8 @@ HELD = ["cs_p_pf", "cs_n_pf", "cr_p_pf", "cr_n_pf", "vgp_vss_pf", "vgn_vss_pf", 
 NAMES = [f"c{side}_code{code}_{netlist}_pf" for side in SIDES for code in CODES for netlist in NETLISTS] + HELD
 
 
-def schematic_copy(text):
-    """The schematic's subcircuit under its own name, so that it can sit beside the extracted one."""
-    opening = re.compile(rf"^(\.subckt\s+){CELL}(?=\s)", re.I | re.M)
-    closing = re.compile(rf"^(\.ends)(\s+{CELL})?\s*$", re.I | re.M)
-    if len(opening.findall(text)) != 1:
-        raise waves.InputError(f"{SCHEMATIC}: no single .subckt {CELL} line")
-    if len(closing.findall(text)) != 1:
-        raise waves.InputError(f"{SCHEMATIC}: no single .ends line for {CELL}")
-    text = opening.sub(rf"\g<1>{COPY}", text)
-    return closing.sub(rf"\g<1> {COPY}", text)
-
-
-def deck_text(deck, includes):
-    """The bench deck with the models and both subcircuits included under its title line."""
-    if "\n" not in deck.strip():
-        raise waves.InputError(f"{DECK}: no lines below the title")
-    title, body = deck.split("\n", 1)
-    return title + "\n" + "".join(f".include {path}\n" for path in includes) + body
-
-
 def read_log(path):
-    if not os.path.isfile(path):
-        raise waves.InputError(f"{path}: no such file")
-    with open(path, errors="replace") as handle:
-        text = handle.read()
-    if waves.NGSPICE_FAILURE.search(text):
-        raise waves.InputError(f"{path}: the deck reported an error")
-    values = model_params.figures(text, NAMES, path)
+    values = model_params.log_figures(path, NAMES)
     for name, value in values.items():
         if value <= 0:
             raise waves.InputError(f"{path}: {name} = {value:g} is not a positive capacitance")
@@ -117,40 +88,8 @@ def measure(values):
     return figures
 
 
-def simulate(root):
-    """Write the deck into the run folder, run it and return its log's path."""
-    folder, header, netlist = waves.environment()
-    schematic = os.path.join(root, SCHEMATIC)
-    if not os.path.isfile(schematic):
-        raise waves.InputError(f"{schematic}: no such file")
-    copy = os.path.join(folder, f"{COPY}.spice")
-    with open(schematic) as handle:
-        text = schematic_copy(handle.read())
-    with open(copy, "w") as handle:
-        handle.write(text)
-    deck_path = os.path.join(root, DECK)
-    if not os.path.isfile(deck_path):
-        raise waves.InputError(f"{deck_path}: no such file")
-    with open(deck_path) as handle:
-        deck = deck_text(handle.read(), [header, netlist, copy])
-    with open(os.path.join(folder, "caps_steps.sp"), "w") as handle:
-        handle.write(deck)
-    model_params.spiceinit(folder, root)
-    model_params.run_ngspice(folder, "caps_steps")
-    return os.path.join(folder, "caps_steps.log")
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="caps_steps.py", description="Feedback capacitors against the schematic.")
-    parser.add_argument("--log", help="read this deck output instead of running the deck")
-    args = parser.parse_args(argv)
-    try:
-        path = args.log if args.log else simulate(os.getcwd())
-        waves.progress(SCRIPT, f"reading {path}")
-        for name, value in measure(read_log(path)).items():
-            waves.report(name, value)
-    except waves.InputError as error:
-        waves.fail(SCRIPT, str(error))
+    model_params.bench_beside_schematic(SCRIPT, "Feedback capacitors against the schematic.", DECK, CELL, COPY, read_log, measure, argv)
 
 
 if __name__ == "__main__":

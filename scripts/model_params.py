@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Model parameters from block runs
 
+import argparse
 import math
 import os
 import re
@@ -210,6 +211,80 @@ def figures(log, names, source):
         if not math.isfinite(found[name]):
             raise waves.InputError(f"{source}: {name} is not finite")
     return {name: found[name] for name in names}
+
+
+def log_figures(path, names):
+    """Figures of a deck's saved output, which must exist and hold no ngspice error."""
+    if not os.path.isfile(path):
+        raise waves.InputError(f"{path}: no such file")
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    if waves.NGSPICE_FAILURE.search(text):
+        raise waves.InputError(f"{path}: the deck reported an error")
+    return figures(text, names, path)
+
+
+def renamed_subcircuit(text, cell, name, source):
+    """A schematic's subcircuit under another name, so that it can sit beside the cell's extraction."""
+    opening = re.compile(rf"^(\.subckt\s+){cell}(?=\s)", re.I | re.M)
+    closing = re.compile(rf"^(\.ends)(\s+{cell})?[ \t]*$", re.I | re.M)
+    if len(opening.findall(text)) != 1:
+        raise waves.InputError(f"{source}: no single .subckt {cell} line")
+    if len(closing.findall(text)) != 1:
+        raise waves.InputError(f"{source}: no single .ends line for {cell}")
+    text = opening.sub(rf"\g<1>{name}", text)
+    return closing.sub(rf"\g<1> {name}", text)
+
+
+def deck_with_includes(deck, includes, source):
+    """A deck with the given files included under its title line."""
+    if "\n" not in deck.strip():
+        raise waves.InputError(f"{source}: no lines below the title")
+    title, body = deck.split("\n", 1)
+    return title + "\n" + "".join(f".include {path}\n" for path in includes) + body
+
+
+def run_beside_schematic(root, deck, cell, name):
+    """Run a command bench's deck on the tool's netlist and the cell's schematic renamed to NAME.
+
+    Returns the path of the deck's output in the run folder.
+    """
+    folder, header, netlist = waves.environment()
+    paths = {"schematic": os.path.join(root, "circuits", f"{cell}.spice"), "deck": os.path.join(root, deck)}
+    for path in paths.values():
+        if not os.path.isfile(path):
+            raise waves.InputError(f"{path}: no such file")
+
+    # write the renamed schematic and the deck into the run folder
+    copy = os.path.join(folder, f"{name}.spice")
+    with open(paths["schematic"]) as handle:
+        text = renamed_subcircuit(handle.read(), cell, name, paths["schematic"])
+    with open(copy, "w") as handle:
+        handle.write(text)
+    stem = os.path.splitext(os.path.basename(deck))[0]
+    with open(paths["deck"]) as handle:
+        text = deck_with_includes(handle.read(), [header, netlist, copy], paths["deck"])
+    with open(os.path.join(folder, f"{stem}.sp"), "w") as handle:
+        handle.write(text)
+
+    # run it with the tool's settings
+    spiceinit(folder, root)
+    run_ngspice(folder, stem)
+    return os.path.join(folder, f"{stem}.log")
+
+
+def bench_beside_schematic(script, description, deck, cell, name, read, measure, argv=None):
+    """Command line of a bench that runs a cell's extraction beside its schematic, or rereads a log."""
+    parser = argparse.ArgumentParser(prog=f"{script}.py", description=description)
+    parser.add_argument("--log", help="read this deck output instead of running the deck")
+    args = parser.parse_args(argv)
+    try:
+        path = args.log if args.log else run_beside_schematic(os.getcwd(), deck, cell, name)
+        waves.progress(script, f"reading {path}")
+        for figure, value in measure(read(path)).items():
+            waves.report(figure, value)
+    except waves.InputError as error:
+        waves.fail(script, str(error))
 
 
 def check_operating_point(values, source):

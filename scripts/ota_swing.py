@@ -17,15 +17,9 @@ CASCODES = ["nmos_cascode_outn_vds", "nmos_cascode_outp_vds", "pmos_cascode_outn
 
 
 def read_log(path):
-    if not os.path.isfile(path):
-        raise waves.InputError(f"{path}: no such file")
-    with open(path, errors="replace") as handle:
-        text = handle.read()
-    if waves.NGSPICE_FAILURE.search(text):
-        raise waves.InputError(f"{path}: the deck reported an error")
     names = ["held_error_rest", "temperature_c"]
     names += [f"{name}_{k}" for k in range(len(LEVELS)) for name in ["held_out", "held_error"] + CASCODES]
-    return model_params.figures(text, names, path)
+    return model_params.log_figures(path, names)
 
 
 def window_error(outputs, gains, window_us, rc_us):

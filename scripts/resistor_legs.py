@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 # Input resistor legs against the schematic
 
-import argparse
 import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -13,41 +11,14 @@ import waves  # noqa: E402
 
 SCRIPT = "resistor_legs"
 DECK = "benches/resistor_legs.sp"
-SCHEMATIC = "circuits/hodra_input_resistors.spice"
 CELL = "hodra_input_resistors"
 COPY = "hodra_input_resistors_schematic"
 BOLTZMANN = 1.380649e-23
 NAMES = ["rp_extracted", "rn_extracted", "rp_schematic", "rn_schematic", "temperature_c", "noise_density"]
 
 
-def schematic_copy(text):
-    """The schematic's subcircuit under its own name, so that it can sit beside the extracted one."""
-    opening = re.compile(rf"^(\.subckt\s+){CELL}(?=\s)", re.I | re.M)
-    closing = re.compile(rf"^(\.ends)(\s+{CELL})?\s*$", re.I | re.M)
-    if len(opening.findall(text)) != 1:
-        raise waves.InputError(f"{SCHEMATIC}: no single .subckt {CELL} line")
-    if len(closing.findall(text)) != 1:
-        raise waves.InputError(f"{SCHEMATIC}: no single .ends line for {CELL}")
-    text = opening.sub(rf"\g<1>{COPY}", text)
-    return closing.sub(rf"\g<1> {COPY}", text)
-
-
-def deck_text(deck, includes):
-    """The bench deck with the models and both subcircuits included under its title line."""
-    if "\n" not in deck.strip():
-        raise waves.InputError(f"{DECK}: no lines below the title")
-    title, body = deck.split("\n", 1)
-    return title + "\n" + "".join(f".include {path}\n" for path in includes) + body
-
-
 def read_log(path):
-    if not os.path.isfile(path):
-        raise waves.InputError(f"{path}: no such file")
-    with open(path, errors="replace") as handle:
-        text = handle.read()
-    if waves.NGSPICE_FAILURE.search(text):
-        raise waves.InputError(f"{path}: the deck reported an error")
-    return model_params.figures(text, NAMES, path)
+    return model_params.log_figures(path, NAMES)
 
 
 def measure(values):
@@ -83,37 +54,8 @@ def measure(values):
     return figures
 
 
-def simulate(root):
-    """Write the deck into the run folder, run it and return its log's path."""
-    folder, header, netlist = waves.environment()
-    schematic = os.path.join(root, SCHEMATIC)
-    if not os.path.isfile(schematic):
-        raise waves.InputError(f"{schematic}: no such file")
-    copy = os.path.join(folder, f"{COPY}.spice")
-    with open(schematic) as handle:
-        text = schematic_copy(handle.read())
-    with open(copy, "w") as handle:
-        handle.write(text)
-    with open(os.path.join(root, DECK)) as handle:
-        deck = deck_text(handle.read(), [header, netlist, copy])
-    with open(os.path.join(folder, "resistor_legs.sp"), "w") as handle:
-        handle.write(deck)
-    model_params.spiceinit(folder, root)
-    model_params.run_ngspice(folder, "resistor_legs")
-    return os.path.join(folder, "resistor_legs.log")
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="resistor_legs.py", description="Input resistor legs against the schematic.")
-    parser.add_argument("--log", help="read this deck output instead of running the deck")
-    args = parser.parse_args(argv)
-    try:
-        path = args.log if args.log else simulate(os.getcwd())
-        waves.progress(SCRIPT, f"reading {path}")
-        for name, value in measure(read_log(path)).items():
-            waves.report(name, value)
-    except waves.InputError as error:
-        waves.fail(SCRIPT, str(error))
+    model_params.bench_beside_schematic(SCRIPT, "Input resistor legs against the schematic.", DECK, CELL, COPY, read_log, measure, argv)
 
 
 if __name__ == "__main__":

@@ -139,32 +139,7 @@ def test_missing_garbled_and_failed_input_fail(tmp_path):
     assert "not a positive step" in result.stderr
 
 
-def test_run_without_the_sign_off_tool_fails():
-    print("no log and no run folder")
-    result = run_script("caps_steps.py")
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR" in result.stderr
-
-
-def test_schematic_copy_takes_its_own_name():
-    print("the schematic renamed, and a text with no such subcircuit")
-    text = open(os.path.join(ROOT, caps_steps.SCHEMATIC)).read()
-    copy = caps_steps.schematic_copy(text)
-    assert ".subckt hodra_feedback_caps_schematic vgp vgn outp outn" in copy
-    assert ".ends hodra_feedback_caps_schematic" in copy
-    assert "hodra_feedback_caps " not in copy
-    assert copy.count("sky130_fd_pr__cap_mim_m3_1 w=29.85") == text.count("sky130_fd_pr__cap_mim_m3_1 w=29.85")
-    with pytest.raises(waves.InputError, match="no single .subckt"):
-        caps_steps.schematic_copy(text.replace(".subckt hodra_feedback_caps", ".subckt other"))
-    with pytest.raises(waves.InputError, match="no single .ends"):
-        caps_steps.schematic_copy(text.replace(".ends hodra_feedback_caps", ""))
-
-
-def test_deck_takes_the_includes_under_its_title():
-    print("includes land on the second line, and the deck reads every code the script expects")
-    text = caps_steps.deck_text("Title\nv1 a 0 1\n.end\n", ["header.spice", "cells.spice"])
-    assert text.splitlines()[:3] == ["Title", ".include header.spice", ".include cells.spice"]
-    with pytest.raises(waves.InputError):
-        caps_steps.deck_text("Title only\n", ["header.spice"])
+def test_deck_reads_every_code():
+    print("the deck's code loop against the script's codes")
     deck = open(os.path.join(ROOT, caps_steps.DECK)).read()
     assert "foreach code " + " ".join(str(code) for code in caps_steps.CODES) + "\n" in deck

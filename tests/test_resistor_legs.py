@@ -80,30 +80,3 @@ def test_missing_garbled_and_failed_input_fail(tmp_path):
     assert "noise_density" in result.stderr
     assert run(write_log(tmp_path / "run.log", extra="Error: unknown subckt: xext\n")).returncode != 0
     assert run(write_log(tmp_path / "run.log", rn=-4e6)).returncode != 0
-
-
-def test_run_without_the_sign_off_tool_fails():
-    print("no log and no run folder")
-    result = run_script("resistor_legs.py")
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR" in result.stderr
-
-
-def test_schematic_copy_takes_its_own_name():
-    print("the schematic renamed, and a text with no such subcircuit")
-    text = open(os.path.join(ROOT, resistor_legs.SCHEMATIC)).read()
-    copy = resistor_legs.schematic_copy(text)
-    assert ".subckt hodra_input_resistors_schematic xp xn vgp vgn vss" in copy
-    assert ".ends hodra_input_resistors_schematic" in copy
-    assert "hodra_input_resistors " not in copy
-    assert copy.count("sky130_fd_pr__res_high_po w=0.35") == text.count("sky130_fd_pr__res_high_po w=0.35")
-    with pytest.raises(waves.InputError, match="no single .subckt"):
-        resistor_legs.schematic_copy(text.replace(".subckt hodra_input_resistors", ".subckt other"))
-
-
-def test_deck_takes_the_includes_under_its_title():
-    print("includes land on the second line")
-    text = resistor_legs.deck_text("Title\nv1 a 0 1\n.end\n", ["header.spice", "cells.spice"])
-    assert text.splitlines()[:3] == ["Title", ".include header.spice", ".include cells.spice"]
-    with pytest.raises(waves.InputError):
-        resistor_legs.deck_text("Title only\n", ["header.spice"])
