@@ -44,10 +44,11 @@ so, and the item stands in ``signoff/pending``.
        bank leaves +-1.7% or more at 27 C, so +-6% is out of reach for some process points.
      - high
      - None within a 4-bit bank for every process point. The trim aims 1.45% high, gain is the difference
-       of a 20 mV and a zero window at the same code, supply and temperature, and the bank (39.9 pF fixed,
-       1.53 pF steps) puts the slow, tt and fast corners on codes 0, 6 and 14.85 at that aim.
-     - The trim bench prints each point: -4.84% to +4.50% over the three corners with the mixer, OTA, CMFB and
-       reset switches extracted. ``tests/test_trim.py`` injects a known offset into the gain measurement.
+       of a 20 mV and a zero window at the same code, supply and temperature, and the bank (21 units of
+       29.85 um fixed and one unit a step, 37.8 and 1.80 pF at tt) puts the slow, tt and fast corners on
+       codes 1.05, 6.24 and 13.91 at that aim (Q1).
+     - The trim bench prints each point: -4.67% to +5.42% over the three corners with the mixer, OTA, CMFB and
+       reset switches, input resistors and capacitors extracted. ``tests/test_trim.py`` injects a known offset into the gain measurement.
    * - R4
      - Noise had no margin at the fast corner once the pair's gm, R at 125 C, the pair's capacitance and the
        DAC were counted.
@@ -157,8 +158,9 @@ so, and the item stands in ``signoff/pending``.
        CPU-minutes and 162.7 minutes, past CI's 120 minutes, both with the pulse clock. On an 8-core AMD
        EPYC, clean clones pinned to two cores took 104.7 CPU-minutes and 54.6 minutes with the event clock
        against 119.9 and 62.3 with the pulse clock (13% less CPU), and 123.9 CPU-minutes and 21.6 minutes
-       on 8 cores with the event clock, each exiting 0. The output bridges' edges at 5 ns instead of 1 ns
-       gave a power window at tt 10% fewer time points (16,389 against 18,214) at the same power
+       on 8 cores with the event clock, each exiting 0. With the input resistors and capacitors drawn and
+       extracted, the two-core run took 127.2 CPU-minutes and 66.8 minutes (exit 0). The output bridges'
+       edges at 5 ns instead of 1 ns gave a power window at tt 10% fewer time points (16,389 against 18,214) at the same power
        (``signoff sim signoff/hodra.toml power --corner tt`` on patched copies, schematic label, EPYC),
        but the sequencer's output buffer gives about 0.1 ns at tt into the flow's 10 fF and 1.8 ns at ss
        into 92 fF, reaching 5 ns only into about 0.26 pF (kit Liberty), so they were not kept
@@ -246,8 +248,9 @@ so, and the item stands in ``signoff/pending``.
        A second two-core run in a clean clone, on another machine of the same kind, took 316 CPU-minutes
        and 162.7 minutes (exit 0, every figure equal), because each bench group cost 1.5 to 2.0 times its
        CPU in the first two-core run. On an 8-core AMD EPYC the event-clock release took 104.7 CPU-minutes
-       and 54.6 minutes pinned to two cores, and 123.9 CPU-minutes and 21.6 minutes on 8 cores (README,
-       Simulation time).
+       and 54.6 minutes pinned to two cores, and 123.9 CPU-minutes and 21.6 minutes on 8 cores, and the
+       release with the passives drawn and extracted 127.2 CPU-minutes and 66.8 minutes on two cores
+       (README, Simulation time).
    * - P2
      - Drawing the bias would remove the device that the reset bench probes for the tail's Vdsat.
      - high
@@ -388,8 +391,8 @@ so, and the item stands in ``signoff/pending``.
        extracted resistance to the schematic's at the same corner (0.5%) and to the other leg (0.1%), and
        one leg's noise to 4kTR (0.98 to 1.02), because the kit's older library models the strip without
        noise.
-     - ``signoff run signoff/hodra.toml`` reports the fault caught on the noise row (FAULTFIG). The rows of
-       ``signoff/resistors.toml``: 0.000%, 0.000% and 1.000 at tt, slow and fast, extracted. A copy drawn
+     - ``signoff run signoff/hodra.toml`` reports the fault caught on the noise row: 722 to 775 nV/rtHz at
+       the three corners against 700 (two-core CI run, README Results). The rows of ``signoff/resistors.toml``: 0.000%, 0.000% and 1.000 at tt, slow and fast, extracted. A copy drawn
        with 505 um strips failed the schematic row at 0.68%.
    * - U1
      - ``make demo`` emptied the last record and log before its simulation started, so a failed or

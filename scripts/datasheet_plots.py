@@ -20,7 +20,7 @@ SCRIPT = "datasheet_plots"
 CORNERS = ["tt", "slow", "fast"]
 TONE_WINDOWS = tones_bench.ROLES["tones"]
 SAMPLES = 8
-SOURCE = "whole sign-off run, mixer, OTA, CMFB and reset switches extracted, bias, DAC and bank on the schematic"
+SOURCE = "whole sign-off run, bias, DAC and bank on the schematic, the other cells extracted"
 FIGURE = re.compile(r"^([A-Za-z_0-9]+) = (\S+)\s*$")
 POINT = re.compile(r"^trim: point (\S+) V, (\S+) C\s*$")
 

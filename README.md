@@ -27,9 +27,9 @@ integrator holds and resets, and one integrator serves windows back to back with
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hodra.toml` of this release on the Xeon's 8
-cores (`.ci/run`, Simulation time; the EPYC's two runs gave the same datasheet), with the sequencer
-co-simulated in Verilator. The mixer, OTA, CMFB and reset switches are simulated from their
+Every figure below comes from one whole `signoff run signoff/hodra.toml` of this release in `.ci/run`,
+pinned to two cores of an 8-core AMD EPYC (Simulation time), with the sequencer co-simulated in Verilator.
+The mixer, OTA, CMFB and reset switches, input resistors and capacitors are simulated from their
 capacitance-only extraction, and the bias, offset DAC and gain bank from the schematic with junction areas
 and estimated wire loads, so the tool calls the figures schematic (Drawn cells says why). Corners are tt
 (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C,
@@ -41,45 +41,45 @@ row's least, typical and greatest value, and `signoff/pending` every open item.
 |---|---|---|---|---|---|
 | Supply power, N = 127 | at most 60 uW | 52.5 uW | | | power |
 | Same, with the routed sequencer's 0.78 uW added | at most 60 uW | 53.3 uW | | | power, flow |
-| Input noise at 10 kHz (.noise estimate) | at most 700 nV/rtHz | 492 | 445 | 562 | noise |
-| Two-tone error, N = 63, four windows | at most 3% | 0.129% | 0.128% | 0.139% | tones |
-| Model against transistors, two-tone windows | at most 4% | 0.104% | 0.085% | 0.103% | tones |
-| Differential loop phase margin | at least 60 deg | 71.6 | 75.0 | 69.0 | loop |
-| Common-mode loop phase margin | at least 60 deg | 91.1 | 89.7 | 93.0 | loop |
-| Reset settling, slow at -40 and 125 C | at most 1 mV | | 0.00003 mV | | reset |
-| Start-up to a valid first window | at most 1000 us | 184 us | 76 us | 279 us | startup |
-| Zero-input window output after trim, N = 127, five points | at most 15 mV | 2.29 mV | 2.28 mV | 2.31 mV | trim |
-| Same, eight mismatch samples at tt | at most 15 mV | 3.62 mV worst | | | trim |
+| Input noise at 10 kHz (.noise estimate) | at most 700 nV/rtHz | 493 | 448 | 570 | noise |
+| Two-tone error, N = 63, four windows | at most 3% | 0.149% | 0.154% | 0.159% | tones |
+| Model against transistors, two-tone windows | at most 4% | 0.114% | 0.114% | 0.115% | tones |
+| Differential loop phase margin | at least 60 deg | 77.4 | 79.6 | 75.5 | loop |
+| Common-mode loop phase margin | at least 60 deg | 91.8 | 90.6 | 93.5 | loop |
+| Reset settling, slow at -40 and 125 C | at most 1 mV | | 0.0001 mV | | reset |
+| Start-up to a valid first window | at most 1000 us | 171 us | 76 us | 279 us | startup |
+| Zero-input window output after trim, N = 127, five points | at most 15 mV | 2.27 mV | 2.26 mV | 2.26 mV | trim |
+| Same, eight mismatch samples at tt | at most 15 mV | 3.89 mV worst | | | trim |
 | Zero-input window output before trim, eight samples | reported | 14.7 mV (3 sigma) | | | trim, block runs |
-| Window gain error after trim, five points | within +-6% | -4.48 to +4.42% | -4.42 to +4.50% | -4.84 to +4.03% | trim |
+| Window gain error after trim, five points | within +-6% | -3.57 to +5.42% | -4.22 to +4.72% | -4.67 to +4.22% | trim |
 | Sequencer bench failures, members checked | 0, at least 194 | 0, 194 | | | sequencer (RTL) |
 | Unknown outputs after reset | 0 | 0 | | | sequencer_reset (RTL) |
 | Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 1170 ns, 0.244 ns | | | flow |
 | Routing and antenna violations | 0 | 0 | | | flow |
 
 Findings are cited as entries of the review table in `doc/design_review.rst` (C4, for example), and
-failure notes as those of `doc/failures.md`. Supply power counts the analog cells, PDK buffer cells and
-1 uA reference over one window, with the sequencer as RTL. The flow gives the sequencer's power (finding
-C4) from the tt Liberty at 25 C and 0.01 transitions a clock on every input but the clock, which
-overstates the mode pins, and about half of it is the clock tree. The noise is a `.noise` estimate with the
-mixer static, as ngspice has no periodic noise analysis. The input resistors give 55% of the output noise
-power at tt (52% at fast), the extracted OTA 45% (47%) and the offset DAC under 1%. Loop margins are the
-worst of three states (integrating at gain codes 0 and 15, reset at code 15), with the CMFB in its sensing
-phase. The OTA was re-biased for full-scale headroom (finding D1), with sinks 1.8 times wider and cascode
-biases from temperature-tracking replicas, and its tail has 163 mV of headroom at slow and -40 C (at least
-50 mV, findings P2 and R7). Each reset collapses the differential output within 0.2 us while the common
-mode dips by 15.8 mV at tt (15.0 and 14.9 mV at slow and fast), and the first window matches the third
-within 0.003 mV at every corner. Every chip edge comes within 2.1 ns of its clock tick (finding K1).
+failure notes as those of `doc/failures.md`. Supply power counts the analog cells, PDK buffer cells and 1
+uA reference over one window, with the sequencer as RTL. The flow gives the sequencer's power (finding C4)
+from the tt Liberty at 25 C and 0.01 transitions a clock on every input but the clock, which overstates
+the mode pins, and about half of it is the clock tree. The noise is a `.noise` estimate with the mixer
+static, as ngspice has no periodic noise analysis. The input resistors give 54% of the output noise power
+at tt (51% at fast), the extracted OTA 45% (49%) and the offset DAC under 1%. Loop margins are the worst
+of three states (integrating at gain codes 0 and 15, reset at code 15), with the CMFB in its sensing
+phase. The OTA's tail keeps 163 mV of headroom at slow and -40 C (at least 50 mV, findings D1, P2 and R7).
+Each reset collapses the differential output within 0.2 us while the common mode dips by 22.6 mV at tt
+(20.3 and 21.9 mV at slow and fast), and the first window matches the third within 0.03 mV at every
+corner. Every chip edge comes within 2.1 ns of its clock tick (finding K1).
 
-The transistors put the gain at the model's trim codes (Real-number model) 1.42%, 1.49% and 1.04% above
-nominal at 1.8 V and 27 C, where the model's task gave 1.62%, 1.42% and 1.01%. The offset DAC's step at
-the N = 127 output is 4.17 to 4.61 mV over corners and samples, and its codes reach at least +-64.7 mV
-about mid code (sample 2), 13 times the untrimmed sigma of 4.9 mV. The untrimmed windows, from the block
-runs, ranged from -14.2 to +2.0 mV. The gain stretch row (+-3%) is missed at every corner, because the
-input resistors' temperature coefficient alone moves the gain from -5.8% to +2.9% about 27 C (finding R3).
-The planted faults fail their rows: a tail mirror ten times too high (281 uW), input resistor segments at
-twice their length (791 nV/rtHz at fast), the degree-7 register tapped from the wrong end
-(`tests/faults/first_tap_mirrored.patch`, 133 failures) and the OTA's pair well left untied
+The transistors put the gain at the model's trim codes (Real-number model) 2.39%, 1.71% and 1.22% above
+nominal at 1.8 V and 27 C (tt, slow, fast), where the model's task gave 2.59%, 1.78% and 1.17%, with gain
+codes 6, 1 and 14 (Drawn cells gives the bank's margins). The offset DAC's step at the N = 127 output is
+4.21 to 4.65 mV over corners and samples, and its codes reach at least +-65.2 mV about mid code (sample
+2), 13 times the untrimmed sigma of 4.9 mV. The untrimmed windows, from the block runs, ranged from -14.1
+to +2.0 mV. The gain stretch row (+-3%) is missed at every corner, because the input resistors'
+temperature coefficient alone moves the gain from -5.8% to +2.9% about 27 C (finding R3). The planted
+faults fail their rows: a tail mirror ten times too high (281 uW), input resistor strips at twice their
+length in the cell's schematic and layout (722 to 775 nV/rtHz), the degree-7 register tapped from the wrong
+end (`tests/faults/first_tap_mirrored.patch`, 133 failures) and the OTA's pair well left untied
 (`tests/faults/pair_well_untied.patch`, LVS in `signoff/ota.toml`).
 
 ## Getting started
@@ -111,8 +111,7 @@ every minute and stops the simulation if it has not ended after 45 minutes. It t
 `signoff` judged and one table of the tone windows and the two-tone error, plotted against their ideal in
 `build/demo/windows.png`. Windows are numbered as the record captures them: windows 1 and 2 hold the
 sequence frozen for the gain, window 3 has zero input, and windows 4 to 7 carry the two tones. The model
-runs on the same input without its noise. Its column showed -0.7 mV in window 6 while ngspice lost clock
-edges late in this deck (finding K1), and now stays within 0.25 mV.
+runs on the same input without its noise.
 
 | Column | Meaning |
 |---|---|
@@ -123,9 +122,9 @@ edges late in this deck (finding K1), and now stays within 0.25 mV.
 
 Each run simulates into `build/demo/run`, and only a run that has given its table and plot replaces the
 last record (`build/demo/signoff`), its log (`build/demo/signoff.log`) and the plot. A failed or
-interrupted run leaves them as they were and keeps its own output in `build/demo/run`. Errors take one
-line. `signoff`'s full output, with its note on which cells ran from their schematics, stays in the log.
-You can rebuild the table and plot from the last record without a simulation (without the model's column):
+interrupted run leaves them as they were and keeps its own output in `build/demo/run`. `signoff`'s full
+output, with its note on which cells ran from their schematics, stays in the log. You can rebuild the
+table and plot from the last record without a simulation (without the model's column):
 
     build/venv/bin/python3 scripts/demo.py --record build/demo/signoff/spec/tones/tt/waves.txt
 
@@ -200,11 +199,11 @@ transistors. The untrimmed N = 127 window comes from the block runs (offset code
 simulation. The tones bench runs the model without noise on the transistor deck's recorded input and pins,
 and prints `model_error_pct`, the rms difference of the four tone windows in % of the transistors' rms.
 
-One run of `make model-records` (outside CI), before the passives were drawn, gave the table below, from frozen N = 127 windows at 33 DC
-inputs from -80 to +80 mV and 64 two-tone windows (3.1 and 11.7 kHz, 200 mV each, member 2, N = 63) with
-the model's noise (seed 1), trimmed at 27 C and 1.8 V, at each corner's own point and at 1.62 V and 125 C.
-Nothing clips, because the OTA saturates near 1.44 V differential. At 1.62 V and 125 C the windows at
-+-80 mV reach only 0.75 to 0.76 V because the 27 C trim leaves the gain 4.4 to 4.9% low (finding R3).
+One run of `make model-records`, outside CI and before the passives were drawn, gave the table below, from
+frozen N = 127 windows at 33 DC inputs from -80 to +80 mV and 64 two-tone windows (3.1 and 11.7 kHz, 200
+mV each, member 2, N = 63) with the model's noise (seed 1), trimmed at 27 C and 1.8 V, at each corner's
+own point and at 1.62 V and 125 C. At 1.62 V and 125 C the windows at +-80 mV reach only 0.75 to 0.76 V
+because the 27 C trim leaves the gain 4.4 to 4.9% low (finding R3).
 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
@@ -233,20 +232,15 @@ DRC nor LVS was run on the sequencer's GDS, because the macro's own layout does 
 
 | Figure | Value | Source |
 |---|---|---|
-| Sequencer bench | 0 failures over 194 members | `signoff sim signoff/hodra.toml sequencer`, RTL in Icarus |
-| Reset test | 0 unknown outputs | `sequencer_reset`, RTL in Icarus |
-| Worst setup slack, slow and fast, 5% derate | 1170 ns | flow, routed netlist |
-| Worst hold slack, slow and fast, 5% derate | 0.244 ns | flow, routed netlist |
-| Routing and antenna violations | 0 | flow |
 | Logic power at tt and 256 kHz | 0.78 uW | flow, routed netlist with its parasitics |
 | Cells, area | 506 logic cells, 4150 um2 of cells in 9196 um2 of core | flow |
 
 ## Drawn cells
 
-Magic scripts under `layout/` draw every cell of the integrator but the integrator itself, one cell each,
-from the PDK's device generators (the input pair as a 4 by 10 array, the DAC's 31 unit sources and the
-capacitor units in common-centroid arrays). Each cell's `signoff/` configuration holds DRC (KLayout and Magic), LVS
-(netgen) and rows on the extracted cell, from one run each and the secant row from the two-core CI run.
+Magic scripts under `layout/` draw each of the integrator's cells from the PDK's device generators (the
+input pair as a 4 by 10 array, the DAC's sources and the capacitor units in common-centroid arrays). Each
+cell's `signoff/` configuration holds DRC (KLayout and Magic), LVS (netgen) and rows on the extracted cell,
+which the table gives from the two-core CI run (Results).
 
 | Cell | Area | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
@@ -260,7 +254,7 @@ capacitor units in common-centroid arrays). Each cell's `signoff/` configuration
 | hodra_reset | 161 um2 | gate on-resistance at 0.8 V, -40 and 125 C | at most 7 kOhm | 0.56 kOhm | 2.82 kOhm | 0.34 kOhm |
 | hodra_cmfb | 663 um2 | worst switch on-resistance | at most 1000 kOhm | 20.0 kOhm | 83.3 kOhm | 7.98 kOhm |
 | hodra_offset_dac | 8564 um2 | worst code step against the mean step | at most 0.5 LSB | 0.016 LSB | 0.019 LSB | 0.017 LSB |
-| hodra_gain_bank | 1550 um2 | worst join gate on-resistance, 0.7 to 0.9 V | at most 160 kOhm | 6.70 kOhm | 66.0 kOhm | 3.22 kOhm |
+| hodra_gain_bank | 1550 um2 | worst join gate on-resistance, 0.7 to 0.9 V | at most 138 kOhm | 6.70 kOhm | 66.0 kOhm | 3.22 kOhm |
 | hodra_bias | 21588 um2 | worst mirrored current against its ideal | at most 10% | 3.57% | 4.60% | 5.38% |
 | hodra_input_resistors | 8188 um2 | worse leg's resistance against the schematic's | at most 0.5% | 0.000% | 0.000% | 0.000% |
 | | | positive leg against negative leg | at most 0.1% | 0.000% | 0.000% | 0.000% |
@@ -280,22 +274,20 @@ stand in `signoff/pending` after one attempt. Gain boosting would cost 4.5 to 6.
 under 60 uW without reducing the window's error, so it is not added (findings H1 and H2). The bank's bound
 settles each trim capacitor to 0.1% within the 1.95 us before the read.
 
-The bias, offset DAC and gain bank stay schematic in the channel, where one 127-chip window at tt (power
-deck) took 110 s of CPU against 126 s with the DAC and bank extracted, run side by side, 15% more, because
-the DAC's extraction holds 29 dummy units (80 devices against 51). With the bias extracted too (91 against
-67), a pair took 143 s against 82 s, 73% more, which would take the first two-core CI run's 142
-CPU-minutes of trim and tones (`doc/history.md`) to about 245 and the run to about 135 minutes, beyond
-CI's 120. The three are signed off on their own extraction, which moved power by under 0.01 uW.
+The bias, offset DAC and gain bank stay schematic in the channel. With the DAC and bank extracted, one
+127-chip window at tt (power deck) took 126 s of CPU against 110 s side by side, because the DAC's
+extraction holds 29 dummy units, and with the bias too 73% more, which would take a two-core CI run beyond
+its 120 minutes (`doc/history.md`). The three are signed off on their own extraction, which moved power by
+under 0.01 uW.
 
-The input resistors and capacitors add only passive devices, so the channel simulates their extraction.
-One window at tt took 349 s of CPU against 352 s on the schematic over six rounds side by side, and 827
-against 806 s (2.6% more) over all thirteen rounds run one pair at a time, on an 8-core AMD EPYC whose
-rounds ranged from 13% less to 34% more. Cf is 21 and the bank's bits 1, 2, 4 and 8 units of one 29.85 um
-square, so the kit's perimeter term scales with the area at every corner (finding D4). The corners land at
-codes 1.05, 6.24 and 13.91 (slow, tt, fast), about one code inside each end. A step is 4.54% of gain at
-code 1 and 2.77% at code 15, so a part landing half-way near code 1 keeps up to 2.27% (finding Q1). Each
-unit's top-plate contact is a 2 um landing, because Magic counts a full one as about 80 fF more (failure
-notes). The resistor cell interleaves the legs' eight strips, with a dummy strip at each end.
+The input resistors and capacitors add only passive devices, and the channel simulates their extraction,
+because one window's CPU stayed within 5% of the schematic's: 827 against 806 s (2.6% more) over thirteen
+rounds side by side on the EPYC, one pair at a time, and 563 against 536 s over eight run four pairs at
+once, with rounds ranging from 13% less to 34% more. Cf is 21 and the bank's bits 1, 2, 4 and 8 units of
+one 29.85 um square, so the kit's perimeter term scales with the area at every corner (finding D4). The
+corners land at codes 1.05, 6.24 and 13.91 (slow, tt, fast), about one code inside each end, and a part
+landing half-way near code 1 keeps up to 2.27% of gain from the aim (finding Q1). Each unit's top-plate
+contact is a 2 um landing, because Magic counts a full one as about 80 fF more (failure notes).
 
 | hodra_ota | hodra_mixer | hodra_reset | hodra_cmfb | hodra_offset_dac | hodra_gain_bank | hodra_bias | hodra_input_resistors (lower end) | hodra_feedback_caps |
 |---|---|---|---|---|---|---|---|---|
@@ -322,9 +314,8 @@ drawn and before the event clock. Loop margins are the worst of three states.
 | CMFB switch on-resistance (kOhm) | at most 1000 | 37.1 | 17.8 | 83.3 | 37.1 | 17.8 | 7.84 |
 
 Every row holds at every crossing. The noise exceeds the 600 nV/rtHz stretch at 1.62 V and 125 C with
-high resistors (622 at ss and 654 at ff). Tail headroom is a stretch row of `crossed/hodra.toml`, and the
-long transients are not run at the crossings. The run took 32.6 minutes and 57.1 CPU-minutes, two
-simulations at a time, on the Xeon while it ran other simulations.
+high resistors (622 at ss and 654 at ff). The long transients are not run at the crossings. The run took
+32.6 minutes and 57.1 CPU-minutes, two simulations at a time, on the busy Xeon.
 
 ## Other targets
 
@@ -344,14 +335,16 @@ simulations at a time, on the Xeon while it ran other simulations.
 
 The sequencer takes its clock as an event in Verilator, and the channel's decks integrate with Gear at a
 0.5 us step cap (K1, P6). Each strobe edge still costs about 27 time points (`run_time` in
-`signoff/pending`, and the count by kind of half tick in `doc/history.md`). The tool's `ngbehavior=hsa`
-made device loads 40 to 50% longer than ngspice's default. Windows ran side by side on an 8-core Xeon at
-2.0 GHz, one core each, and whole runs alone on it and on an 8-core AMD EPYC (exit 0).
+`signoff/pending`, and the count by kind of half tick in `doc/history.md`). Windows ran side by side on an
+8-core Xeon at 2.0 GHz, one core each, and whole runs alone on it and on an 8-core AMD EPYC (exit 0).
 
 | Run | Steps a chip | CPU time |
 |---|---|---|
 | One 127-chip window at tt (`make window-time`), pulse clock, Icarus, trapezoidal, 1 us cap | 192 | 248.6 s |
 | Same, event clock, Verilator, Gear, 0.5 us cap (aim: a third less) | 142 | 207.7 s, 16% less |
 | Event clock at 1 us, not kept (start-up and tones off their 50 ns reference), ngspice alone | 130 | 148.7 s against 192.2 s |
-| Whole `.ci/run`, clean clone, empty HOME, Xeon, 8 cores, pulse clock, then event clock (Results) | | 398.4, 340.4 CPU-min; 63.8, 53.9 min wall |
-| Same, EPYC, pinned to two cores (`taskset -c 0,1`): pulse clock, event clock; then 8 cores, event clock | | 119.9, 104.7, 123.9 CPU-min; 62.3, 54.6, 21.6 min wall |
+| Whole `.ci/run`, clean clone, empty HOME, EPYC, pinned to two cores (`taskset -c 0,1`), pulse clock, event clock | | 119.9, 104.7 CPU-min; 62.3, 54.6 min wall |
+| Same, this release with the passives drawn and extracted (Results) | | 127.2 CPU-min; 66.8 min wall |
+
+This release's two-core run took 22% more CPU than the previous one's a day earlier, though its trim decks
+took the same time points as with the passives on the schematic (windows side by side: Drawn cells).

@@ -9,9 +9,10 @@ integrates the product over one sequence period of 63 or 127 chips. A few bearin
 The mixer has three states (straight, crossed and open). The same four switches that modulate the signal
 also disconnect it while the integrator holds and resets, so one integrator serves windows back to back
 with a fixed gap of half a chip at the start of each. The integrator is a fully differential
-folded-cascode OTA with a weak-inversion input pair, two 4 MOhm input resistors, 39.9 pF of fixed
-feedback capacitance and a 4-bit bank of binary trim capacitors on each side. A switched-capacitor loop
-holds the output common mode at vcm, and a 5-bit current DAC into the folding nodes trims the offset.
+folded-cascode OTA with a weak-inversion input pair, two 4 MOhm input resistors, 37.8 pF of fixed feedback
+capacitance and a 4-bit bank of binary trim capacitors in 1.8 pF steps on each side, all the capacitors
+built of one 29.85 um MIM unit. A switched-capacitor loop holds the output common mode at vcm, and a 5-bit
+current DAC into the folding nodes trims the offset.
 
 ## Ports
 
@@ -89,33 +90,33 @@ at 1.8 V and 27 C and at 1.62 and 1.98 V with -40 and 125 C.
 ## Characteristics
 
 The table gives every row of the specification from one whole `signoff run signoff/hodra.toml` (the run
-recorded in the README's Results). Transistor figures are simulated with the mixer, OTA, CMFB switches and
-reset switches from their capacitance-only extraction and the bias, offset DAC and gain bank on the
-schematic, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V,
-125 C, resistors and capacitors low). Each corner column holds the value nearest the limit at that corner.
-Min and Max run over every corner, point and sample, and Typical is the first value at tt: for the trim
-rows that is the 1.8 V, 27 C point, and for the loop rows the integrating state at gain code 15. Rows over
-mismatch samples have no typical value. The sequencer rows come from its RTL in Icarus, and the flow rows
-from the routed netlist timed with the slow and fast Liberty views.
+recorded in the README's Results). Transistor figures are simulated with the mixer, OTA, CMFB switches,
+reset switches, input resistors and capacitors from their capacitance-only extraction and the bias, offset
+DAC and gain bank on the schematic, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors
+high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). Each corner column holds the value
+nearest the limit at that corner. Min and Max run over every corner, point and sample, and Typical is the
+first value at tt: for the trim rows that is the 1.8 V, 27 C point, and for the loop rows the integrating
+state at gain code 15. Rows over mismatch samples have no typical value. The sequencer rows come from its
+RTL in Icarus, and the flow rows from the routed netlist timed with the slow and fast Liberty views.
 
 <!-- rows: written by scripts/datasheet_plots.py from the run's spec/values.csv -->
 | Row | Limit | tt | slow | fast | Min | Typical | Max | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
 | supply power, N = 127, transistors | at most 60 | 52.47 |  |  | 52.47 | 52.47 | 52.47 | uW | transistors |
-| input noise at 10 kHz, mixer static, .noise estimate, extracted core | at most 700 | 492.1 | 444.8 | 562.4 | 444.8 | 492.1 | 562.4 | nV/rtHz | transistors |
-| input noise at 10 kHz, stretch | at most 600 | 492.1 | 444.8 | 562.4 | 444.8 | 492.1 | 562.4 | nV/rtHz | transistors |
-| zero-input window output, N = 127, after trim at 27 C | at most 15 | 2.291 | 2.277 | 2.307 | 1.986 | 2.141 | 2.307 | mV | transistors |
-| zero-input window output after trim, mismatch samples | at most 15 | 3.618 |  |  | 0.1787 |  | 3.618 | mV | transistors |
-| zero-input window output before trim, reported | reported | -19.03 |  |  | -19.03 |  | 10.32 | mV | transistors |
-| window gain against 1/200 us, after trim at 27 C | -6 to 6 | -4.485 | 4.497 | -4.838 | -4.838 | 1.419 | 4.497 | % | transistors |
-| window gain after trim, stretch | -3 to 3 | -4.485 | 4.497 | -4.838 | -4.838 | 1.419 | 4.497 | % | transistors |
-| two tones, N = 63, four windows, rms error against the ideal at tt | at most 3 | 0.129 |  |  | 0.129 | 0.129 | 0.129 | % | transistors |
-| two tones, N = 63, four windows, rms error against the ideal, extracted core | at most 3 | 0.129 | 0.1276 | 0.139 | 0.1276 | 0.129 | 0.139 | % | transistors |
-| model against transistors on the two-tone window vector | at most 4 | 0.1036 | 0.08471 | 0.1028 | 0.08471 | 0.1036 | 0.1036 | % | model and transistors |
-| differential loop phase margin, CMFB in its sensing phase, extracted core | at least 60 | 71.64 | 75.04 | 69.01 | 69.01 | 72.25 | 75.6 | deg | transistors |
-| common-mode loop phase margin, CMFB in its sensing phase, extracted core | at least 60 | 91.08 | 89.7 | 93.03 | 89.7 | 91.11 | 93.1 | deg | transistors |
-| output against its reset level at the end of the reset quarter | at most 1 |  | 2.64e-05 |  | 1.14e-05 |  | 2.64e-05 | mV | transistors |
-| from the start of a 10 us supply ramp until the output common mode stays within 10 mV of vcm, with a valid first window | at most 1000 | 183.7 | 76.21 | 279.3 | 76.21 | 183.7 | 279.3 | us | transistors |
+| input noise at 10 kHz, mixer static, .noise estimate, extracted core | at most 700 | 493.4 | 448.2 | 570.4 | 448.2 | 493.4 | 570.4 | nV/rtHz | transistors |
+| input noise at 10 kHz, stretch | at most 600 | 493.4 | 448.2 | 570.4 | 448.2 | 493.4 | 570.4 | nV/rtHz | transistors |
+| zero-input window output, N = 127, after trim at 27 C | at most 15 | 2.27 | 2.258 | 2.258 | 1.951 | 2.119 | 2.27 | mV | transistors |
+| zero-input window output after trim, mismatch samples | at most 15 | 3.889 |  |  | 0.01111 |  | 3.889 | mV | transistors |
+| zero-input window output before trim, reported | reported | -19.01 |  |  | -19.01 |  | 10.3 | mV | transistors |
+| window gain against 1/200 us, after trim at 27 C | -6 to 6 | 5.418 | 4.724 | -4.666 | -4.666 | 2.389 | 5.418 | % | transistors |
+| window gain after trim, stretch | -3 to 3 | 5.418 | 4.724 | -4.666 | -4.666 | 2.389 | 5.418 | % | transistors |
+| two tones, N = 63, four windows, rms error against the ideal at tt | at most 3 | 0.1488 |  |  | 0.1488 | 0.1488 | 0.1488 | % | transistors |
+| two tones, N = 63, four windows, rms error against the ideal, extracted core | at most 3 | 0.1488 | 0.1544 | 0.1586 | 0.1488 | 0.1488 | 0.1586 | % | transistors |
+| model against transistors on the two-tone window vector | at most 4 | 0.1139 | 0.1144 | 0.1149 | 0.1139 | 0.1139 | 0.1149 | % | model and transistors |
+| differential loop phase margin, CMFB in its sensing phase, extracted core | at least 60 | 77.4 | 79.64 | 75.5 | 75.5 | 78.19 | 80.47 | deg | transistors |
+| common-mode loop phase margin, CMFB in its sensing phase, extracted core | at least 60 | 91.83 | 90.57 | 93.45 | 90.57 | 91.83 | 93.68 | deg | transistors |
+| output against its reset level at the end of the reset quarter | at most 1 |  | 0.0001081 |  | 7.69e-05 |  | 0.0001081 | mV | transistors |
+| from the start of a 10 us supply ramp until the output common mode stays within 10 mV of vcm, with a valid first window | at most 1000 | 170.5 | 76.32 | 279.3 | 76.32 | 170.5 | 279.3 | us | transistors |
 | self-checking bench: periods, three-valued cross-correlation, balance, strobes | at most 0 | 0 |  |  | 0 | 0 | 0 |  | RTL |
 | Gold family members checked, 129 of degree 7 and 65 of degree 6 | at least 194 | 194 |  |  | 194 | 194 | 194 |  | RTL |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 |  |  | 0 | 0 | 0 |  | RTL |
@@ -127,27 +128,30 @@ from the routed netlist timed with the slow and fast Liberty views.
 Every binding row is met. Power counts the analog cells, the buffer cells and the reference, and the
 routed sequencer adds 0.78 uW at tt and 256 kHz, so the channel takes 53.3 uW against 60 uW. The noise is
 an estimate from `.noise` with the mixer static, because ngspice has no periodic noise analysis. The gain
-after trim spans -4.84 to +4.50% over the corners and points and misses the +-3% stretch row. The input
+after trim spans -4.67 to +5.42% over the corners and points and misses the +-3% stretch row. The input
 resistors' temperature coefficient (514 ppm/K and 1.22 ppm/K^2 about 30 C) moves the gain by +2.9% at -40 C
 and -5.8% at 125 C from its trimmed value, and the capacitors have none, so no trim at 27 C can keep the
-gain within +-3% over temperature. The trim therefore aims 1.45% above nominal to centre the drift.
+gain within +-3% over temperature. The trim therefore aims 1.45% above nominal to centre the drift. One
+gain code is 4.5% of gain at code 1 and 2.8% at code 15, and the corners trim to codes 1, 6 and 14 (slow,
+tt, fast). Tt lands a quarter of a code from a whole code, which leaves it 0.9% above the aim and gives the
++5.42% at -40 C.
 
 ## Mismatch
 
 Eight fixed-seed mismatch samples at tt were trimmed like a corner in the whole run, each with its codes
-from the model of that sample, and measured on the transistors with the mixer, OTA, CMFB and reset
-switches extracted. The offset after trim stays within 3.62 mV at every one of the five points of every
-sample. The window before trim is the sample's offset at mid codes from its block runs, carried through the
-model's window equation, which matched the transistors within 0.14 mV where both were run.
+from the model of that sample, and measured on the transistors with the same cells extracted as above. The
+offset after trim stays within 3.89 mV at every one of the five points of every sample. The window before
+trim is the sample's offset at mid codes from its block runs, carried through the model's window equation,
+which matched the transistors within 0.14 mV where both were run in an earlier release.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| Before trim, 27 C, from the block runs (mV) | -4.50 | -7.26 | -5.24 | -3.47 | 1.99 | -0.88 | -1.35 | -14.16 |
+| Before trim, 27 C, from the block runs (mV) | -4.50 | -7.25 | -5.23 | -3.46 | 1.99 | -0.88 | -1.35 | -14.14 |
 | Offset code | 15 | 14 | 15 | 15 | 16 | 16 | 16 | 13 |
-| After trim, worst of five points (mV) | 1.28 | 1.27 | 1.78 | 1.57 | 2.27 | 1.24 | 1.67 | 3.62 |
+| After trim, worst of five points (mV) | 1.34 | 1.33 | 1.93 | 1.55 | 2.18 | 1.30 | 1.54 | 3.89 |
 
 The untrimmed spread is 4.9 mV (one sigma) about a mean of -4.4 mV. One DAC code moves the N = 127 window
-by 4.2 to 4.6 mV, and the codes reach at least +-64.7 mV about mid code, 13 sigma of the untrimmed
+by 4.2 to 4.6 mV, and the codes reach at least +-65.2 mV about mid code, 13 sigma of the untrimmed
 spread. The residual after trim is about half a step plus the offset's drift over supply and temperature.
 
 ## Real-number model
@@ -157,10 +161,10 @@ RTL and integrates the mixed input on R C(code) with the OTA's finite gain at th
 its input-referred
 offset at each DAC code, its saturated swing, the hold and reset gaps, and noise drawn from a seeded
 generator whose density is the `.noise` estimate. Its parameters come from block simulations of the same
-corner or mismatch sample. The model agrees with the transistors on the two-tone windows within 0.10% at
-tt, 0.08% at slow and 0.10% at fast (limit 4%).
+corner or mismatch sample. The model agrees with the transistors on the two-tone windows within 0.11% at
+every corner (limit 4%).
 
-Long records on the model (`make model-records`, one run, noise on):
+Long records on the model (`make model-records`, one run before the passives were drawn, noise on):
 
 | Model figure | tt | slow | fast |
 |---|---|---|---|
@@ -188,8 +192,9 @@ and 4150 um2 of cell area.
 ## Plots
 
 Each plot is written by `scripts/datasheet_plots.py` (`make datasheet`) from the whole run above. The
-transistor curves are simulated with the mixer, OTA, CMFB and reset switches extracted and the bias, DAC
-and gain bank on the schematic, and the model's points are the model's.
+transistor curves are simulated with the mixer, OTA, CMFB and reset switches, input resistors and
+capacitors extracted and the bias, DAC and gain bank on the schematic, and the model's points are the
+model's.
 
 ![Two-tone windows at each corner: transistors, model and ideal](datasheet_tones.png)
 

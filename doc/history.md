@@ -170,3 +170,9 @@ Time points a chip of one power window at tt, by the kind of half tick, before a
 | No strobe edge (3.6 a chip) | 17 each, 60 a chip | 4 each, 14 a chip |
 | A CMFB phase edge (4 a chip) | 28 to 32 each, 118 a chip | 27 to 29 each, 114 a chip |
 | A mixer edge (0.45 a chip) | 31 each, 14 a chip | 31 each, 14 a chip |
+
+The whole `.ci/run` in a clean clone with an empty HOME on the 8-core Xeon at 2.0 GHz took 398.4
+CPU-minutes and 63.8 minutes of wall time on 8 cores with the pulse clock, and 340.4 and 53.9 with the
+event clock. On the 8-core AMD EPYC the event-clock release took 123.9 CPU-minutes and 21.6 minutes on 8
+cores. The sign-off tool's `ngbehavior=hsa` made device loads 40 to 50% longer than ngspice's
+default in these decks.
