@@ -349,7 +349,7 @@ so, and the item stands in ``signoff/pending``.
        half-way between codes keeps up to 2.27% of residual at the slow end. The five trim points leave
        about 1.55% either side of the aim, so such a part could miss the gain row at one temperature. The
        three corners land near whole codes.
-     - The rows of ``signoff/caps.toml``, extracted at tt, slow and fast: bank steps within 0.10% of 1:2:4:8
+     - The rows of ``signoff/caps.toml``, extracted at tt, slow and fast: bank steps 0.08 to 0.10% from 1:2:4:8
        with clear bits parked, Cf and the bank's full scale within 0.13% of the schematic. The trim bench with
        both passive cells extracted (``signoff sim`` at each corner): codes 1, 6 and 14, fractional codes
        1.05, 6.24 and 13.91 for the release's trimmed R C of 196.95 us (margins of 1.05 codes at code 0 and
@@ -360,10 +360,10 @@ so, and the item stands in ``signoff/pending``.
        0.309% at the lowest trimmed R C, and turning the incremental row into a stretch row would stop its
        met -40 C points from gating.
      - medium
-     - The secant row is bounded at 68 dB, with the lowest trimmed R C (191.4 us, from the trim row's +4.50%)
-       in its derivation: T/2RC = 5.16, so 68 dB keeps the error within 0.245%. The incremental row stays
-       binding at -40 C.
-     - As H1. The swing bench's window error uses T = 1976.6 us and R C = 191.4 us.
+     - The secant row is bounded at 68 dB, with the lowest trimmed R C in its derivation: 189.7 us from the
+       trim row's +5.42% with the passives drawn (191.4 us and +4.50% before), T/2RC = 5.21, so 68 dB keeps
+       the error within 0.247%. The incremental row stays binding at -40 C.
+     - As H1. The swing bench's window error uses T = 1976.6 us and R C = 189.7 us.
    * - Q3
      - A configuration listing only hodra_integrator and hodra_mixer cannot run its benches, because the
        tones bench includes the integrator's schematic after a flat extraction of it, and the model's

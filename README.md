@@ -266,7 +266,7 @@ which the table gives from the two-core CI run (Results).
 
 The mixer's bound keeps its gates under 0.5% of the 4 MOhm input resistance, and the reset bound settles
 75 pF within 1 mV in the 3.9 us reset quarter after an overload. A full-scale window falls short by up to
-(1 + T/2RC)/A, with A the secant gain, so 68 dB at the lowest trimmed R C of 191.4 us keeps it within 0.25%
+(1 + T/2RC)/A, with A the secant gain, so 68 dB at the lowest trimmed R C of 189.7 us keeps it within 0.25%
 (the swing bench gives 0.14 to 0.15% at -40 C and 0.15 to 0.18% at 125 C). The incremental gain at full
 scale (66 dB) is missed at 125 C, where the cascodes keep only 3.1 to 3.3 kT/q of Vds (NMOS, low output)
 and 4.2 to 4.5 kT/q (PMOS, high output), short of the 5 kT/q a weak-inversion cascode needs. Those points
@@ -346,5 +346,5 @@ The sequencer takes its clock as an event in Verilator, and the channel's decks 
 | Whole `.ci/run`, clean clone, empty HOME, EPYC, pinned to two cores (`taskset -c 0,1`), pulse clock, event clock | | 119.9, 104.7 CPU-min; 62.3, 54.6 min wall |
 | Same, this release with the passives drawn and extracted (Results) | | 127.2 CPU-min; 66.8 min wall |
 
-This release's two-core run took 22% more CPU than the previous one's a day earlier, though its trim decks
-took the same time points as with the passives on the schematic (windows side by side: Drawn cells).
+This release's two-core run took 22% more CPU than the last release's on the same machine, though its trim
+decks took the same time points as with the passives on the schematic (windows side by side: Drawn cells).
