@@ -159,7 +159,8 @@ so, and the item stands in ``signoff/pending``.
        EPYC, clean clones pinned to two cores took 104.7 CPU-minutes and 54.6 minutes with the event clock
        against 119.9 and 62.3 with the pulse clock (13% less CPU), and 123.9 CPU-minutes and 21.6 minutes
        on 8 cores with the event clock, each exiting 0. With the input resistors and capacitors drawn and
-       extracted, the two-core run took 127.2 CPU-minutes and 66.8 minutes (exit 0). The output bridges'
+       extracted, the two-core run took 127.2 CPU-minutes and 66.8 minutes and the 8-core run 129.6
+       CPU-minutes and 22.5 minutes (exit 0). The output bridges'
        edges at 5 ns instead of 1 ns gave a power window at tt 10% fewer time points (16,389 against 18,214) at the same power
        (``signoff sim signoff/hodra.toml power --corner tt`` on patched copies, schematic label, EPYC),
        but the sequencer's output buffer gives about 0.1 ns at tt into the flow's 10 fF and 1.8 ns at ss
@@ -249,8 +250,8 @@ so, and the item stands in ``signoff/pending``.
        and 162.7 minutes (exit 0, every figure equal), because each bench group cost 1.5 to 2.0 times its
        CPU in the first two-core run. On an 8-core AMD EPYC the event-clock release took 104.7 CPU-minutes
        and 54.6 minutes pinned to two cores, and 123.9 CPU-minutes and 21.6 minutes on 8 cores, and the
-       release with the passives drawn and extracted 127.2 CPU-minutes and 66.8 minutes on two cores
-       (README, Simulation time).
+       release with the passives drawn and extracted 127.2 CPU-minutes and 66.8 minutes on two cores and
+       129.6 CPU-minutes and 22.5 minutes on 8 (README, Simulation time).
    * - P2
      - Drawing the bias would remove the device that the reset bench probes for the tail's Vdsat.
      - high

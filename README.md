@@ -344,7 +344,7 @@ The sequencer takes its clock as an event in Verilator, and the channel's decks 
 | Same, event clock, Verilator, Gear, 0.5 us cap (aim: a third less) | 142 | 207.7 s, 16% less |
 | Event clock at 1 us, not kept (start-up and tones off their 50 ns reference), ngspice alone | 130 | 148.7 s against 192.2 s |
 | Whole `.ci/run`, clean clone, empty HOME, EPYC, pinned to two cores (`taskset -c 0,1`), pulse clock, event clock | | 119.9, 104.7 CPU-min; 62.3, 54.6 min wall |
-| Same, this release with the passives drawn and extracted (Results) | | 127.2 CPU-min; 66.8 min wall |
+| Same, this release with the passives drawn and extracted (Results); then on 8 cores | | 127.2, 129.6 CPU-min; 66.8, 22.5 min wall |
 
-This release's two-core run took 22% more CPU than the last release's on the same machine, though its trim
-decks took the same time points as with the passives on the schematic (windows side by side: Drawn cells).
+Two cores took 22% more CPU than for the last release, 8 cores about the same (129.6 against 123.9 and
+129.7 CPU-minutes), and the trim decks as many time points as with the passives on the schematic.
