@@ -439,4 +439,5 @@ so, and the item stands in ``signoff/pending``.
      - low
      - ``make crossed-corners`` was run again on the present OTA and the table replaced.
      - That run (README, Crossed corners): every row held at every crossing, and the noise stretch of 600
-       nV/rtHz is missed at 1.62 V and 125 C with high resistors (622 at ss, 654 at ff).
+       nV/rtHz is missed at 1.62 V and 125 C with high resistors (622 at ss, 654 at ff), which stands in
+       ``signoff/pending`` as ``noise_stretch``.

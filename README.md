@@ -41,7 +41,7 @@ row's least, typical and greatest value, and `signoff/pending` every open item.
 |---|---|---|---|---|---|
 | Supply power, N = 127 | at most 60 uW | 52.5 uW | | | power |
 | Same, with the routed sequencer's 0.78 uW added | at most 60 uW | 53.3 uW | | | power, flow |
-| Input noise at 10 kHz (.noise estimate) | at most 700 nV/rtHz | 493 | 448 | 570 | noise |
+| Input noise at 10 kHz (.noise estimate), at each corner's own supply and temperature; the 600 nV/rtHz stretch row is missed at 1.62 V and 125 C (Crossed corners) | at most 700 nV/rtHz | 493 | 448 | 570 | noise |
 | Two-tone error, N = 63, four windows | at most 3% | 0.149% | 0.154% | 0.159% | tones |
 | Model against transistors, two-tone windows | at most 4% | 0.114% | 0.114% | 0.115% | tones |
 | Differential loop phase margin | at least 60 deg | 77.4 | 79.6 | 75.5 | loop |

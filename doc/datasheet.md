@@ -79,7 +79,9 @@ Trim the channel once at 27 C and 1.8 V, with the 256 kHz clock running.
 2. Keep that offset code. At each gain code, take a window at 20 mV differential DC and one at zero
    input, and take the gain from their difference, so that the offset does not enter it. Choose the code
    whose gain lies nearest 1.0145 times 1/(200 us), because the input resistors' temperature coefficient
-   moves the gain by +2.9% at -40 C and -5.8% at 125 C from its value at 27 C.
+   moves the gain by +2.9% at -40 C and -5.8% at 125 C from its value at 27 C. The +-6% gain row is shown
+   at the tt, slow and fast corners, and a part whose R C lands near half-way between two gain codes can
+   leave it at -40 or 125 C (findings R3 and Q1).
 3. Store both codes and drive offset_trim and gain_trim with them.
 
 The project runs this procedure as a SystemVerilog tester task on the channel's real-number model
@@ -94,10 +96,11 @@ recorded in the README's Results). Transistor figures are simulated with the mix
 reset switches, input resistors and capacitors from their capacitance-only extraction and the bias, offset
 DAC and gain bank on the schematic, at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors
 high) and fast (ff, 1.98 V, 125 C, resistors and capacitors low). Each corner column holds the value
-nearest the limit at that corner. Min and Max run over every corner, point and sample, and Typical is the
-first value at tt: for the trim rows that is the 1.8 V, 27 C point, and for the loop rows the integrating
-state at gain code 15. Rows over mismatch samples have no typical value. The sequencer rows come from its
-RTL in Icarus, and the flow rows from the routed netlist timed with the slow and fast Liberty views.
+nearest the limit at that corner. Min and Max run over these three corners, their points and the samples,
+and Typical is the first value at tt: for the trim rows that is the 1.8 V, 27 C point, and for the loop
+rows the integrating state at gain code 15. Rows over mismatch samples have no typical value. The
+sequencer rows come from its RTL in Icarus, and the flow rows from the routed netlist timed with the slow
+and fast Liberty views.
 
 <!-- rows: written by scripts/datasheet_plots.py from the run's spec/values.csv -->
 | Row | Limit | tt | slow | fast | Min | Typical | Max | Unit | Source |
@@ -125,16 +128,20 @@ RTL in Icarus, and the flow rows from the routed netlist timed with the slow and
 | routing and antenna violations after the stock flow | at most 0 | 0 |  |  | 0 | 0 | 0 |  | routed netlist |
 <!-- end of rows -->
 
-Every binding row is met. Power counts the analog cells, the buffer cells and the reference, and the
-routed sequencer adds 0.78 uW at tt and 256 kHz, so the channel takes 53.3 uW against 60 uW. The noise is
-an estimate from `.noise` with the mixer static, because ngspice has no periodic noise analysis. The gain
-after trim spans -4.67 to +5.42% over the corners and points and misses the +-3% stretch row. The input
-resistors' temperature coefficient (514 ppm/K and 1.22 ppm/K^2 about 30 C) moves the gain by +2.9% at -40 C
-and -5.8% at 125 C from its trimmed value, and the capacitors have none, so no trim at 27 C can keep the
-gain within +-3% over temperature. The trim therefore aims 1.45% above nominal to centre the drift. One
-gain code is 4.5% of gain at code 1 and 2.8% at code 15, and the corners trim to codes 1, 6 and 14 (slow,
-tt, fast). Tt lands a quarter of a code from a whole code, which leaves it 0.9% above the aim and gives the
-+5.42% at -40 C.
+Every binding row is met at the three corners, their points and the samples. Power counts the analog
+cells, the buffer cells and the reference, and the routed sequencer adds 0.78 uW at tt and 256 kHz, so the
+channel takes 53.3 uW against 60 uW. The noise is an estimate from `.noise` with the mixer static, because
+ngspice has no periodic noise analysis, and each corner's noise is taken at that corner's own supply and
+temperature only. At 1.62 V and 125 C the 600 nV/rtHz stretch row is missed: 622 nV/rtHz with slow
+transistors and 654 with fast ones, both with resistors and capacitors high, where the 700 nV/rtHz row
+holds (`make crossed-corners`, one run with the OTA and switches extracted, before the passives were
+drawn; README, Crossed corners). The gain after trim spans -4.67 to +5.42% over the corners and points and
+misses the +-3% stretch row. The input resistors' temperature coefficient (514 ppm/K and 1.22 ppm/K^2 about
+30 C) moves the gain by +2.9% at -40 C and -5.8% at 125 C from its trimmed value, and the capacitors have
+none, so no trim at 27 C can keep the gain within +-3% over temperature. The trim therefore aims 1.45%
+above nominal to centre the drift. One gain code is 4.5% of gain at code 1 and 2.8% at code 15, and the
+corners trim to codes 1, 6 and 14 (slow, tt, fast). Tt lands a quarter of a code from a whole code, which
+leaves it 0.9% above the aim and gives the +5.42% at -40 C.
 
 ## Mismatch
 
